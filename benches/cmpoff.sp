@@ -1,0 +1,77 @@
+cmpoff: comparator offset by a slow ramp, and the gain from the OTA input to n2 in the calibration state
+.param code=64
+
+* SUPPLIES
+vdd vdda 0 {vdd}
+vcc vcore 0 {vcore}
+
+* OTA PARKED, BOTH INPUTS NEAR VIN
+* inn is fed through 1 kOhm, about the input switch's on-resistance.
+vsrc vsrc 0 1.2
+rsrc vsrc vinp 10k
+vdiff vinn_s vsrc dc 0
+rinn vinn_s vinn 1k
+xbias vdda 0 ib_ota ib_dac ib_por bias_ok bias
+xpor vdda vcore 0 bias_ok vinp ib_por por por_n por
+xota vdda 0 vinp vinn out trimp trimn park parkb n2 vref_cal ib_ota ota
+xdac vdda 0 ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
+xcmp_load vdda 0 n2 vref_cal 0 q_load qb_load comparator
+resr out vc 0.05
+cl vc 0 1n
+radc out 0 60k
+
+* SHIFTER LEVELS, CODE 64, PARKED
+vpark park 0 {vdd}
+vparkb parkb 0 0
+vb6 b6 0 {vdd}
+vbb6 bb6 0 0
+vb5 b5 0 0
+vbb5 bb5 0 {vdd}
+vb4 b4 0 0
+vbb4 bb4 0 {vdd}
+vb3 b3 0 0
+vbb3 bb3 0 {vdd}
+vb2 b2 0 0
+vbb2 bb2 0 {vdd}
+vb1 b1 0 0
+vbb1 bb1 0 {vdd}
+vb0 b0 0 0
+vbb0 bb0 0 {vdd}
+
+* COMPARATOR ALONE, RAMPED
+* inp ramps from -20 mV to +20 mV about 0.9 V in 800 us; both inputs through 100 kOhm,
+* like n2 and vref_cal, so kickback counts. The clock comes through a level shifter.
+vcm cm 0 0.9
+vramp rp cm pwl(0 -20m 50u -20m 850u 20m)
+rcp rp cinp 100k
+rcn cm cinn 100k
+vck lck 0 pulse(0 1.2 2u 5n 5n 495n 1u)
+xdrv lck_b lck vcore 0 sg13g2_buf_1
+vporoff poroff 0 0
+xup vdda vcore 0 lck_b ck ckb poroff levelup
+xcmp vdda 0 cinp cinn ck q qb comparator
+xdn vcore 0 q qc leveldn
+cqc qc 0 5f
+
+.control
+* GAIN TO N2, PARKED
+dc vdiff -3m 3m 10u
+let dv = v(n2) - v(vref_cal)
+let vd = v(vinp) - v(vinn)
+meas dc v_x when dv=0 cross=1
+let g = deriv(dv)/deriv(vd)
+meas dc g_x find g at=$&v_x
+let gdb = db(abs(g_x))
+echo "gain_n2_db = $&gdb"
+
+* COMPARATOR OFFSET
+tran 0.2u 850u
+meas tran t_flip when v(q)=1.0 rise=1 from=3u
+let vr = v(cinp) - v(cinn)
+meas tran vos_cmp find vr at=$&t_flip
+let vc_mv = vos_cmp*1e3
+echo "vos_cmp_mv = $&vc_mv"
+let vin_uv = abs(vos_cmp)/abs(g_x)*1e6
+echo "vos_in_uv = $&vin_uv"
+.endc
+.end

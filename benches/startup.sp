@@ -1,0 +1,68 @@
+startup: power-up of the whole buffer with its logic, VDDA ramped from 0 V in {tramp}, 10 nF
+.include "$ROOT/circuits/mitrimbuffer_analog.spice"
+.include "$ROOT/circuits/mitrimbuffer.spice"
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"]
+.param tramp=100u
+
+* SUPPLIES
+* VCORE ramps with VDDA. VIN comes from a bandgap that is up by mid-ramp.
+vdd vdda 0 pwl(0 0 {tramp} {vdd})
+vcc vcore 0 pwl(0 0 {tramp} {vcore})
+vsrc vsrc 0 pwl(0 0 {tramp/2} 1.2)
+rsrc vsrc vin 10k
+
+* CLOCK
+* 1 MHz in the event domain, straight into the logic.
+vclk_f clk_f 0 0.5
+aclk clk_f clk clk_1mhz
+.model clk_1mhz d_osc(cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
+
+* BUFFER AND LOAD
+xdut vdda vcore 0 vin vout clk done mitrimbuffer
+resr vout vc 0.05
+cl vc 0 10n
+radc vout 0 60k
+cdone done 0 10f
+
+.save v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
+.tran 0.5u {tramp+1.4m}
+.control
+run
+let tend = time[length(time)-1]
+let e = abs(v(vout)-v(vin))
+meas tran t25 when v(vdda)=2.4999 rise=1
+let tw = tend - 20u
+meas tran e_end avg e from=$&tw to=$&tend
+let err = e_end*1e3
+echo "err_mv = $&err"
+
+* READY TIME
+* DONE must have risen and the output must be inside 1 mV from then on; otherwise the
+* figure is 99 ms, which fails its row.
+let tr = 99
+let tc = 99000
+let dmax = vecmax(v(done))
+let park_end = v(xdut.xan.park)[length(time)-1]
+if park_end < 0.5
+  meas tran t_unpark when v(xdut.xan.park)=1.0 fall=last
+  meas tran vmin_parked min v(vout) from=0 to=$&t_unpark
+  let vmp = vmin_parked*1e3
+  echo "vout_min_parked_mv = $&vmp"
+  let emax = vecmax(e)
+  if e_end < 1m
+    meas tran t_in when e=1m cross=last from=$&t_unpark
+    let tc = (t_in - t_unpark)*1e6
+    if dmax > 0.6
+      meas tran t_done when v(done)=0.6 rise=1
+      let tlast = t_in
+      if t_done > t_in
+        let tlast = t_done
+      end
+      let tr = (tlast - t25)*1e3
+    end
+  end
+end
+echo "t_charge_us = $&tc"
+echo "t_ready_ms = $&tr"
+.endc
+.end

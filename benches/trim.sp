@@ -1,0 +1,81 @@
+trim: offset of the follower at each of the 128 codes, DC
+.include "$ROOT/circuits/mitrimbuffer_analog.spice"
+.include "$ROOT/benches/nodeset_run.spice"
+.param code=64
+
+* SUPPLIES AND INPUT
+vdd vdda 0 {vdd}
+vcc vcore 0 {vcore}
+vsrc vsrc 0 1.2
+rsrc vsrc vin 10k
+
+* FOLLOWER
+xdut vdda vcore 0 vin vout vout t6 t5 t4 t3 t2 t1 t0 cal_n park_n cmp_ck cmp por_n mitrimbuffer_analog
+resr vout vc 0.05
+cl vc 0 10n
+radc vout 0 60k
+
+* CONTROL AS THE LOGIC HOLDS IT WHEN RUNNING
+vl6 l6 0 {vcore*(1-floor(code/64))}
+vl5 l5 0 {vcore*(floor(code/32)-2*floor(code/64))}
+vl4 l4 0 {vcore*(floor(code/16)-2*floor(code/32))}
+vl3 l3 0 {vcore*(floor(code/8)-2*floor(code/16))}
+vl2 l2 0 {vcore*(floor(code/4)-2*floor(code/8))}
+vl1 l1 0 {vcore*(floor(code/2)-2*floor(code/4))}
+vl0 l0 0 {vcore*(code-2*floor(code/2))}
+vlcal lcal 0 {vcore}
+vlpark lpark 0 {vcore}
+vlck lck 0 0
+xo6 t6 l6 vcore 0 sg13g2_buf_1
+xo5 t5 l5 vcore 0 sg13g2_buf_1
+xo4 t4 l4 vcore 0 sg13g2_buf_1
+xo3 t3 l3 vcore 0 sg13g2_buf_1
+xo2 t2 l2 vcore 0 sg13g2_buf_1
+xo1 t1 l1 vcore 0 sg13g2_buf_1
+xo0 t0 l0 vcore 0 sg13g2_buf_1
+xocal cal_n lcal vcore 0 sg13g2_buf_1
+xopark park_n lpark vcore 0 sg13g2_buf_1
+xock cmp_ck lck vcore 0 sg13g2_buf_1
+ccmp cmp 0 5f
+cpor por_n 0 5f
+
+.control
+let vos = vector(128)
+let c = 0
+while c < 128
+  alterparam code = $&c
+  reset
+  op
+  let vos[c] = (v(vout)-v(vin))*1e3
+  let c = c + 1
+end
+* STEPS BETWEEN ADJACENT CODES
+let d = vos[1,127] - vos[0,126]
+let dmax = vecmax(abs(d))
+let dmin = vecmin(abs(d))
+let nonmono = 0
+let c = 0
+while c < 127
+  if d[c]*d[63] le 0
+    let nonmono = nonmono + 1
+  end
+  let c = c + 1
+end
+let up = abs(vos[127]-vos[64])
+let dn = abs(vos[0]-vos[64])
+let range = up
+if dn < up
+  let range = dn
+end
+let v0 = vos[0]
+let v64 = vos[64]
+let v127 = vos[127]
+echo "step_max_mv = $&dmax"
+echo "step_min_mv = $&dmin"
+echo "range_mv = $&range"
+echo "nonmonotonic_steps = $&nonmono"
+echo "vos_code0_mv = $&v0"
+echo "vos_code64_mv = $&v64"
+echo "vos_code127_mv = $&v127"
+.endc
+.end

@@ -1,0 +1,66 @@
+.subckt bias vdda vss ib_ota ib_dac ib_por bias_ok
+* CORE: BETA MULTIPLIER, I = n UT ln(8) / R1 = 0.5 uA at tt
+* mn1 12 nA/sq, mn2 1.6 nA/sq: weak inversion
+xmp1 pa vp vdda vdda sg13_hv_pmos w=2u l=4u
+xmp2 vp vp vdda vdda sg13_hv_pmos w=2u l=4u
+* mpc1: wide, gate on vp, holds VSD(mp1) fixed over vdda
+xmpc1 vnc vp pa vdda sg13_hv_pmos w=10u l=1u
+* mnc1 stacked diode sets vnc = vn + VGS, cascode gate
+xmnc1 vnc vnc vn vss sg13_hv_nmos w=40u l=1u ng=4
+xmn1 vn vn vss vss sg13_hv_nmos w=40u l=1u ng=4
+xmnc2 vp vnc sb vss sg13_hv_nmos w=40u l=1u ng=4
+* mn2: K = 8 units of mn1, separate instances
+xmn2a sb vn vr vss sg13_hv_nmos w=40u l=1u ng=4
+xmn2b sb vn vr vss sg13_hv_nmos w=40u l=1u ng=4
+xmn2c sb vn vr vss sg13_hv_nmos w=40u l=1u ng=4
+xmn2d sb vn vr vss sg13_hv_nmos w=40u l=1u ng=4
+xmn2e sb vn vr vss sg13_hv_nmos w=40u l=1u ng=4
+xmn2f sb vn vr vss sg13_hv_nmos w=40u l=1u ng=4
+xmn2g sb vn vr vss sg13_hv_nmos w=40u l=1u ng=4
+xmn2h sb vn vr vss sg13_hv_nmos w=40u l=1u ng=4
+* R1 107k: n UT ln8 = 54 mV over 0.5 uA
+xr1 vr vss vss rppd w=0.5u l=206u
+* START-UP: no current once started
+* cx couples vdda onto x, ms pulls vp low until mx drains x
+xcx vdda x cap_cmim w=20u l=20u
+xms vp x vss vss sg13_hv_nmos w=1u l=1u
+* mx at twice mn1's width sinks 1 uA once the core runs, well over the pull-up below
+xmx x vn vss vss sg13_hv_nmos w=80u l=1u ng=8
+* Weak pull-up on x so that the start-up also holds at DC, where the cap is open: without it
+* the zero-current state is a valid operating point. Ten 0.3u/10u in series, about 0.1 uA.
+xsu1 x vss su1 vdda sg13_hv_pmos w=0.3u l=10u
+xsu2 su1 vss su2 vdda sg13_hv_pmos w=0.3u l=10u
+xsu3 su2 vss su3 vdda sg13_hv_pmos w=0.3u l=10u
+xsu4 su3 vss su4 vdda sg13_hv_pmos w=0.3u l=10u
+xsu5 su4 vss su5 vdda sg13_hv_pmos w=0.3u l=10u
+xsu6 su5 vss su6 vdda sg13_hv_pmos w=0.3u l=10u
+xsu7 su6 vss su7 vdda sg13_hv_pmos w=0.3u l=10u
+xsu8 su7 vss su8 vdda sg13_hv_pmos w=0.3u l=10u
+xsu9 su8 vss su9 vdda sg13_hv_pmos w=0.3u l=10u
+xsu10 su9 vss vdda vdda sg13_hv_pmos w=0.3u l=10u
+* OUTPUT SINKS, cascoded at mn1 density
+xmo1 so1 vn vss vss sg13_hv_nmos w=80u l=1u ng=8
+xmoc1 ib_ota vnc so1 vss sg13_hv_nmos w=80u l=1u ng=8
+xmo2 so2 vn vss vss sg13_hv_nmos w=40u l=1u ng=4
+xmoc2 ib_dac vnc so2 vss sg13_hv_nmos w=40u l=1u ng=4
+xmo3 so3 vn vss vss sg13_hv_nmos w=20u l=1u ng=2
+xmoc3 ib_por vnc so3 vss sg13_hv_nmos w=20u l=1u ng=2
+* BIAS_OK: mp3 (I) against mn3 (3 units, R3 = R1)
+* crosses at I/If = ln3/ln8 = 0.53; at If mn3 takes 0.7 If
+xmp3 p3 vp vdda vdda sg13_hv_pmos w=2u l=4u
+xmpc3 y vp p3 vdda sg13_hv_pmos w=10u l=1u
+xmn3 y vn vd3 vss sg13_hv_nmos w=120u l=1u ng=12
+xr3 vd3 vss vss rppd w=0.5u l=206u
+* no cascode on mn3: y low in the leakage state (no bias)
+xmi1p yb y vdda vdda sg13_hv_pmos w=1u l=1u
+xmi1n yb y vss vss sg13_hv_nmos w=1u l=1u
+* nor(yb, x): ok only once x has drained
+xmg1 og yb vdda vdda sg13_hv_pmos w=1u l=1u
+xmg2 bias_ok x og vdda sg13_hv_pmos w=1u l=1u
+xmg3 bias_ok yb vss vss sg13_hv_nmos w=1u l=1u
+xmg4 bias_ok x vss vss sg13_hv_nmos w=1u l=1u
+* wire loads (estimated)
+cw_vp vp vss 20f
+cw_vn vn vss 20f
+cw_y y vss 10f
+.ends bias

@@ -1,0 +1,86 @@
+* DESIGN EQUATIONS (first cut, schematic, tt unless noted)
+* output bias: I14 = k (Is - It/2 - Idac) = 60 (4.02 - 3.00 - 0.45) uA = 34 uA (27 slow, 43 fast);
+*   I13 = I14 - 20 uA load = 14 uA (6.7 slow)
+* power-up charge: m2 can sink at most Is - Idac, so the pair leaves 2 I10 in m5 and m14 peaks at
+*   2 k I10 = 72 uA (58 slow, 90 fast); 0 -> 1.2 V at 10 nF: 12 nC / (72 - ~10 uA load) = 190 us,
+*   260 us to 1 mV with the recovery of n2 (370 slow, 190 fast)
+* crossover: f_u = k gm1 / (4 pi CL), gm1 = 55 uS: 260 kHz at 1 nF, 26 kHz at 10 nF
+*   (loop bench: 252 and 29 kHz)
+* handover: the high-gain path gm1 gm13 / (s Cm) falls below the feedforward k gm1 / 2 at
+*   f_x = gm13 / (pi k Cm) = 37.5 uS / (pi 60 15 pF) = 13 kHz, kept under f_u(10 nF) / 2;
+*   Cc alone cannot do it: gm1 / (2 pi Cc) would cross at MHz where m13 cannot drive 10 nF
+* mirror-gate pole: gm9 / (2 pi (Cgs9 + Cgs10 + Cgs14 + Cw)) = 3.8 uS / (2 pi 0.34 pF) = 1.8 MHz,
+*   seven times the 1 nF crossover
+* m11 bias: vsg11 = vsd10 = vsg(m11r); vsd7 = vsg9 - vsg11 = 0.23 V against vdsat 0.13 V
+.subckt ota vdda vss inp inn out trimp trimn park parkb n2 vref_cal ibias
+
+* BIAS FROM IBIAS
+xmp0 ibias ibias vdda vdda sg13_hv_pmos w=6u l=4u ng=1        ; reference diode, 1 uA
+xmt cs ibias vdda vdda sg13_hv_pmos w=36u l=4u ng=6           ; tail 6 uA, W/L 9 for headroom
+xmpn nr ibias vdda vdda sg13_hv_pmos w=3u l=4u ng=1           ; 0.5 uA to nmos reference
+xmpc vcn ibias vdda vdda sg13_hv_pmos w=3u l=4u ng=1          ; 0.5 uA to cascode diode
+xmn0c nr vcn nr2 vss sg13_hv_nmos w=3.6u l=1u ng=1            ; holds reference vds at the sinks' vds
+xmn0 nr2 nr vss vss sg13_hv_nmos w=1u l=10u ng=1              ; sink reference, 1/8 of m3
+xmcn vcn vcn cn1 vss sg13_hv_nmos w=1u l=10u ng=1             ; cascode gate, vgs5 + 0.45 V
+xmcn2 cn1 vcn vss vss sg13_hv_nmos w=1u l=10u ng=1
+
+* CASCODE GATE STACK (R3)
+xm11r rs rs vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1           ; m11 replica, 1/8
+xm8r vbp vbp rs vdda sg13_hv_pmos w=1.8u l=1u ng=1            ; m8 replica at m8 density
+xmsb1 vbp nr sb1 vss sg13_hv_nmos w=1u l=10u ng=1             ; 0.25 uA
+xmsb2 sb1 nr vss vss sg13_hv_nmos w=1u l=10u ng=1
+
+* STAGE 1
+xm1 trimp inp cs cs sg13_hv_pmos w=100u l=2u ng=10           ; weak inversion pair, large area for flicker
+xm2 trimn inn cs cs sg13_hv_pmos w=100u l=2u ng=10
+xm3 trimp nr vss vss sg13_hv_nmos w=7.9u l=10u ng=8            ; sink 4 uA = 3 + 0.45 dac + 0.55 branch
+xm4 trimn nr vss vss sg13_hv_nmos w=7.9u l=10u ng=8
+xm5 ng vcn trimp vss sg13_hv_nmos w=4u l=1u ng=1              ; folding cascode
+xm6 n1 vcn trimn vss sg13_hv_nmos w=4u l=1u ng=1
+xm7 ng vbp x7 vdda sg13_hv_pmos w=4u l=1u ng=1                ; mirror cascode
+xm8 n1 vbp x8 vdda sg13_hv_pmos w=4u l=1u ng=1
+xm9 x7 ng vdda vdda sg13_hv_pmos w=1u l=2u ng=1               ; unit of m14, vsg above m11's
+xm10 x8 ng vdda vdda sg13_hv_pmos w=1u l=2u ng=1
+xcc out trimp cap_cmim w=26u l=26u                            ; outer miller path into m5 source, 1 pF
+
+* STAGE 2
+xm11 n2 x8 vdda vdda sg13_hv_pmos w=20u l=1u ng=2             ; weak inversion: vsg below vsg9, 2 uA
+xm12 n2 n1 vss vss sg13_hv_nmos w=2u l=2u ng=1                ; W/L 1 keeps n1 above the sinks
+xcm n2 cm cap_cmim w=100u l=100u                              ; stage-2 miller, 15 pF, via m6 source
+xswm cm parkb trimn vss sg13_hv_nmos w=2u l=0.5u ng=1         ; opens the miller cap while parked
+
+* STAGE 3
+xm13 out g13 vss vss sg13_hv_nmos w=2u l=4u ng=2              ; strong inversion: low gm13 for the handover
+xm14 out g14 vdda vdda sg13_hv_pmos w=60u l=2u ng=60          ; k = 60 units of m9
+
+* PARK SWITCHES
+xsw13n n2 parkb g13 vss sg13_hv_nmos w=2u l=0.5u ng=1
+xsw13p n2 park g13 vdda sg13_hv_pmos w=2u l=0.4u ng=1
+xpd13 g13 park vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xsw14 ng park g14 vdda sg13_hv_pmos w=2u l=0.4u ng=1
+xpu14 g14 parkb vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
+
+* CALIBRATION REPLICA
+xm14r vref_cal ng vdda vdda sg13_hv_pmos w=1u l=2u ng=1       ; one m14 unit, 1/60
+xmld1 vref_cal nr ld1 vss sg13_hv_nmos w=2u l=10u ng=1        ; load copy, 20 uA / 60
+xmld2 ld1 nr ld2 vss sg13_hv_nmos w=2u l=10u ng=1
+xmld3 ld2 nr vss vss sg13_hv_nmos w=2u l=10u ng=1
+xm13r1 vref_cal vref_cal q1 vss sg13_hv_nmos w=1u l=10u ng=1  ; twelve in series, 1/60 of m13
+xm13r2 q1 vref_cal q2 vss sg13_hv_nmos w=1u l=10u ng=1
+xm13r3 q2 vref_cal q3 vss sg13_hv_nmos w=1u l=10u ng=1
+xm13r4 q3 vref_cal q4 vss sg13_hv_nmos w=1u l=10u ng=1
+xm13r5 q4 vref_cal q5 vss sg13_hv_nmos w=1u l=10u ng=1
+xm13r6 q5 vref_cal q6 vss sg13_hv_nmos w=1u l=10u ng=1
+xm13r7 q6 vref_cal q7 vss sg13_hv_nmos w=1u l=10u ng=1
+xm13r8 q7 vref_cal q8 vss sg13_hv_nmos w=1u l=10u ng=1
+xm13r9 q8 vref_cal q9 vss sg13_hv_nmos w=1u l=10u ng=1
+xm13r10 q9 vref_cal q10 vss sg13_hv_nmos w=1u l=10u ng=1
+xm13r11 q10 vref_cal q11 vss sg13_hv_nmos w=1u l=10u ng=1
+xm13r12 q11 vref_cal vss vss sg13_hv_nmos w=1u l=10u ng=1
+
+* ESTIMATED WIRE LOADS
+cw_n1 n1 vss 10f
+cw_n2 n2 vss 15f
+cw_ng ng vss 20f
+cw_out out vss 50f
+.ends

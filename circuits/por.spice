@@ -1,0 +1,76 @@
+.subckt por vdda vcore vss bias_ok vin ib por por_n
+* BIAS: diode for ib_por (0.25 uA at tt), PMOS mirrors 25 nA
+* NMOS mirrors (w=1u) 21 nA
+xmpb ib ib vdda vdda sg13_hv_pmos w=5u l=10u
+xmpn vnb ib vdda vdda sg13_hv_pmos w=0.5u l=10u
+xmnb vnb vnb vss vss sg13_hv_nmos w=1.2u l=10u
+* VDDA GOOD: two PMOS diodes over a 25 nA sink, then an NMOS sense
+* trips near 2 VSG + VGS (about 2.1 V at tt); no resistor divider
+xpd1 d1 d1 vdda vdda sg13_hv_pmos w=1u l=10u
+xpd2 d2 d2 d1 d1 sg13_hv_pmos w=1u l=10u
+xnd d2 vnb vss vss sg13_hv_nmos w=1u l=10u
+xns va_b d2 vss vss sg13_hv_nmos w=2u l=2u
+xpl1 va_b ib vdda vdda sg13_hv_pmos w=0.5u l=10u
+* VCORE GOOD: long NMOS gate on vcore against 25 nA, no load on vcore
+xnv1 vc_b vcore nv vss sg13_hv_nmos w=0.3u l=10u
+xnv2 nv vcore vss vss sg13_hv_nmos w=0.3u l=10u
+xpl2 vc_b ib vdda vdda sg13_hv_pmos w=0.5u l=10u
+* HEADROOM: replica of the OTA input device on vin with its tail
+* 4 um wide throughout: the 17 % margin between tail and sink must hold over mismatch (4 sigma)
+* tail starved below VSD ~0.2 V: replica current under the 0.8x sink
+xpt1 vgt vgt pt vdda sg13_hv_pmos w=4u l=10u
+xpt2 pt vgt vdda vdda sg13_hv_pmos w=4u l=10u
+xnt1 vgt vnb vss vss sg13_hv_nmos w=4u l=10u
+* tail: copy of the diode stack at its current density, for a large VSD(sat)
+xmt1 vs vgt mt vdda sg13_hv_pmos w=4u l=10u
+xmt2 mt vgt vdda vdda sg13_hv_pmos w=4u l=10u
+* replica input device, OTA M1's current density, own well
+xmr dr vin vs vs sg13_hv_pmos w=4u l=4u
+* sink 0.83 of the tail's saturated current
+xnr dr vnb vss vss sg13_hv_nmos w=4u l=10u
+xnh hr_b dr vss vss sg13_hv_nmos w=0.3u l=10u
+xpl3 hr_b ib vdda vdda sg13_hv_pmos w=0.5u l=10u
+* TIMER: 25 nA into ct (2.6 pF), 50 us to the sense threshold
+xpc vcap ib vdda vdda sg13_hv_pmos w=0.5u l=10u
+xct vcap vss cap_cmim w=42u l=42u
+* 5 k in series: the reset switch never sits at VDS = 0 on ct (solver stall)
+xnrs rs1 rst vss vss sg13_hv_nmos w=1u l=0.5u
+xrr vcap rs1 vss rppd w=0.5u l=10u
+xnts ts vcap vss vss sg13_hv_nmos w=1u l=2u
+xpl4 ts ib vdda vdda sg13_hv_pmos w=0.5u l=10u
+* ts must follow vdda while the bias is still dead, so por holds every shifter from the first volt
+xcts ts vdda cap_cmim w=10u l=10u
+* hysteresis: once fired, ts low pulls ct to vdda
+* loop closes through ct, no snap; xnrs overpowers it on reset
+xph vcap ts vdda vdda sg13_hv_pmos w=0.5u l=2u
+xit1p tdone ts vdda vdda sg13_hv_pmos w=0.5u l=0.5u
+xit1n tdone ts vss vss sg13_hv_nmos w=0.5u l=0.5u
+* LOGIC: all_ok = nor4(va_b, vc_b, hr_b, bias_b)
+xib1p bias_b bias_ok vdda vdda sg13_hv_pmos w=0.5u l=0.5u
+xib1n bias_b bias_ok vss vss sg13_hv_nmos w=0.5u l=0.5u
+xo1 o1 va_b vdda vdda sg13_hv_pmos w=1u l=0.5u
+xo2 o2 vc_b o1 vdda sg13_hv_pmos w=1u l=0.5u
+xo3 o3 hr_b o2 vdda sg13_hv_pmos w=1u l=0.5u
+xo4 all_ok bias_b o3 vdda sg13_hv_pmos w=1u l=0.5u
+xo5 all_ok va_b vss vss sg13_hv_nmos w=0.5u l=0.5u
+xo6 all_ok vc_b vss vss sg13_hv_nmos w=0.5u l=0.5u
+xo7 all_ok hr_b vss vss sg13_hv_nmos w=0.5u l=0.5u
+xo8 all_ok bias_b vss vss sg13_hv_nmos w=0.5u l=0.5u
+xir1p rst all_ok vdda vdda sg13_hv_pmos w=0.5u l=0.5u
+xir1n rst all_ok vss vss sg13_hv_nmos w=0.5u l=0.5u
+* released = nor(rst, ts)
+xr1 r1 rst vdda vdda sg13_hv_pmos w=1u l=0.5u
+xr2 pn0 ts r1 vdda sg13_hv_pmos w=1u l=0.5u
+xr3 pn0 rst vss vss sg13_hv_nmos w=0.5u l=0.5u
+xr4 pn0 ts vss vss sg13_hv_nmos w=0.5u l=0.5u
+* outputs: por then por_n, drive the shifters
+xip1p por pn0 vdda vdda sg13_hv_pmos w=1u l=0.5u
+xip1n por pn0 vss vss sg13_hv_nmos w=0.5u l=0.5u
+xip2p por_n por vdda vdda sg13_hv_pmos w=1u l=0.5u
+xip2n por_n por vss vss sg13_hv_nmos w=0.5u l=0.5u
+* wire loads (estimated)
+cw_va va_b vss 5f
+cw_vc vc_b vss 5f
+cw_hr hr_b vss 5f
+cw_ts ts vss 5f
+.ends por

@@ -1,0 +1,48 @@
+vcore_late: VCORE rises 300 us after VDDA; whole buffer with its logic, 10 nF
+.include "$ROOT/circuits/mitrimbuffer_analog.spice"
+.include "$ROOT/circuits/mitrimbuffer.spice"
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"]
+.param tramp=100u
+
+* SUPPLIES
+vdd vdda 0 pwl(0 0 100u {vdd})
+vsrc vsrc 0 pwl(0 0 50u 1.2)
+rsrc vsrc vin 10k
+* VCORE starts 300 us after VDDA is up.
+vcc vcore 0 pwl(0 0 400u 0 500u {vcore})
+
+* CLOCK
+* 1 MHz in the event domain, straight into the logic.
+vclk_f clk_f 0 0.5
+aclk clk_f clk clk_1mhz
+.model clk_1mhz d_osc(cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
+
+* BUFFER AND LOAD
+xdut vdda vcore 0 vin vout clk done mitrimbuffer
+resr vout vc 0.05
+cl vc 0 10n
+radc vout 0 60k
+cdone done 0 10f
+
+.save v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) v(xdut.por_n) i(vdd)
+.tran 0.5u 1.8m
+.control
+run
+let tend = time[length(time)-1]
+let e = abs(v(vout)-v(vin))
+let tw = tend - 20u
+meas tran e_end avg e from=$&tw to=$&tend
+let err = e_end*1e3
+echo "err_mv = $&err"
+let dmax = vecmax(v(done))
+let td = 99
+if dmax > 0.6
+  meas tran t_done when v(done)=0.6 rise=1
+  let td = t_done*1e3
+end
+meas tran t_rst when v(xdut.por_n)=0.6 rise=last
+let tr = t_rst*1e3
+echo "t_reset_release_ms = $&tr"
+echo "t_done_ms = $&td"
+.endc
+.end
