@@ -25,9 +25,14 @@ build/tests/sar_cal_tb.vvp: tests/sar_cal_tb.sv rtl/sar_cal.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s sar_cal_tb $^
 
-test: build/tests/sar_cal_tb.vvp
+build/venv/bin/pytest:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q pytest
+
+test: build/tests/sar_cal_tb.vvp build/venv/bin/pytest
 	vvp -n $< | tee build/tests/sar_cal_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/tests/sar_cal_tb.log
+	build/venv/bin/pytest -q tests
 
 # The main job: the whole buffer powering up and calibrating at the typical corner
 startup: rtl

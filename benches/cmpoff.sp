@@ -39,10 +39,10 @@ vb0 b0 0 0
 vbb0 bb0 0 {vdd}
 
 * COMPARATOR ALONE, RAMPED
-* inp ramps from -20 mV to +20 mV about 0.9 V in 800 us; both inputs through 100 kOhm,
+* inp ramps from -100 mV to +100 mV about 0.9 V in 200 us, 1 mV a decision; both inputs through 100 kOhm,
 * like n2 and vref_cal, so kickback counts. The clock comes through a level shifter.
 vcm cm 0 0.9
-vramp rp cm pwl(0 -20m 50u -20m 850u 20m)
+vramp rp cm pwl(0 -100m 50u -100m 250u 100m)
 rcp rp cinp 100k
 rcn cm cinn 100k
 vck lck 0 pulse(0 1.2 2u 5n 5n 495n 1u)
@@ -65,13 +65,19 @@ let gdb = db(abs(g_x))
 echo "gain_n2_db = $&gdb"
 
 * COMPARATOR OFFSET
-tran 0.2u 850u
-meas tran t_flip when v(q)=1.0 rise=1 from=3u
-let vr = v(cinp) - v(cinn)
+tran 0.2u 250u
+* The ramp's source value is read, not the comparator's pin, which carries the kickback.
+* q must be low before the ramp starts, so that its first rise is a decision.
+meas tran q_before find v(q) at=49u
+meas tran t_flip when v(q)=1.0 rise=1 from=50u
+let vr = v(rp) - v(cm)
 meas tran vos_cmp find vr at=$&t_flip
 let vc_mv = vos_cmp*1e3
-echo "vos_cmp_mv = $&vc_mv"
 let vin_uv = abs(vos_cmp)/abs(g_x)*1e6
+if q_before > 0.6
+  let vin_uv = 999
+end
+echo "vos_cmp_mv = $&vc_mv"
 echo "vos_in_uv = $&vin_uv"
 .endc
 .end

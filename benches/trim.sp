@@ -1,52 +1,62 @@
 trim: offset of the follower at each of the 128 codes, DC
-.include "$ROOT/circuits/mitrimbuffer_analog.spice"
-.include "$ROOT/benches/nodeset_run.spice"
-.param code=64
 
 * SUPPLIES AND INPUT
 vdd vdda 0 {vdd}
-vcc vcore 0 {vcore}
 vsrc vsrc 0 1.2
 rsrc vsrc vin 10k
 
-* FOLLOWER
-xdut vdda vcore 0 vin vout vout t6 t5 t4 t3 t2 t1 t0 cal_n park_n cmp_ck cmp por_n mitrimbuffer_analog
+* FOLLOWER, SIGNAL PATH ONLY
+* The blocks of the analog level that carry the offset: bias, amplifier, trim DAC and input switch.
+* The comparator, por and shifters draw no DC current from them, so the comparator's inputs are
+* loaded by their wires alone.
+xbias vdda 0 ib_ota ib_dac ib_por bias_ok bias
+xota vdda 0 vin inn vout trimp trimn park parkb n2 vref_cal ib_ota ota
+xdac vdda 0 ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
+xmux vdda 0 vin vout inn cal calb inmux
+cw_n2 n2 0 15f
+cw_vref vref_cal 0 15f
 resr vout vc 0.05
-cl vc 0 10n
+cl vc 0 1n
 radc vout 0 60k
 
-* CONTROL AS THE LOGIC HOLDS IT WHEN RUNNING
-vl6 l6 0 {vcore*(1-floor(code/64))}
-vl5 l5 0 {vcore*(floor(code/32)-2*floor(code/64))}
-vl4 l4 0 {vcore*(floor(code/16)-2*floor(code/32))}
-vl3 l3 0 {vcore*(floor(code/8)-2*floor(code/16))}
-vl2 l2 0 {vcore*(floor(code/4)-2*floor(code/8))}
-vl1 l1 0 {vcore*(floor(code/2)-2*floor(code/4))}
-vl0 l0 0 {vcore*(code-2*floor(code/2))}
-vlcal lcal 0 {vcore}
-vlpark lpark 0 {vcore}
-vlck lck 0 0
-xo6 t6 l6 vcore 0 sg13g2_buf_1
-xo5 t5 l5 vcore 0 sg13g2_buf_1
-xo4 t4 l4 vcore 0 sg13g2_buf_1
-xo3 t3 l3 vcore 0 sg13g2_buf_1
-xo2 t2 l2 vcore 0 sg13g2_buf_1
-xo1 t1 l1 vcore 0 sg13g2_buf_1
-xo0 t0 l0 vcore 0 sg13g2_buf_1
-xocal cal_n lcal vcore 0 sg13g2_buf_1
-xopark park_n lpark vcore 0 sg13g2_buf_1
-xock cmp_ck lck vcore 0 sg13g2_buf_1
-ccmp cmp 0 5f
-cpor por_n 0 5f
+* CODE COUNTER
+* The codes 0 to 127 are stepped in time, {tcode} each, as a binary counter at vdda levels (the
+* shifters' outputs sit at the rails): bit k is a pulse of period 2^(k+1) tcode with 100 ns edges.
+* A DC sweep over the codes needs gmin stepping at every point in this 120 dB loop and stalls at
+* some, so the follower settles on its 1 nF instead (about 0.6 us a time constant).
+.param tcode=10u tedge=100n
+vb0 b0 0 pulse(0 {vdd} {1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
+vbb0 bb0 0 pulse({vdd} 0 {1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
+vb1 b1 0 pulse(0 {vdd} {2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
+vbb1 bb1 0 pulse({vdd} 0 {2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
+vb2 b2 0 pulse(0 {vdd} {4*tcode} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
+vbb2 bb2 0 pulse({vdd} 0 {4*tcode} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
+vb3 b3 0 pulse(0 {vdd} {8*tcode} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
+vbb3 bb3 0 pulse({vdd} 0 {8*tcode} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
+vb4 b4 0 pulse(0 {vdd} {16*tcode} {tedge} {tedge} {16*tcode-tedge} {32*tcode})
+vbb4 bb4 0 pulse({vdd} 0 {16*tcode} {tedge} {tedge} {16*tcode-tedge} {32*tcode})
+vb5 b5 0 pulse(0 {vdd} {32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
+vbb5 bb5 0 pulse({vdd} 0 {32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
+vb6 b6 0 pulse(0 {vdd} {64*tcode} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
+vbb6 bb6 0 pulse({vdd} 0 {64*tcode} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
+vcal cal 0 0
+vcalb calb 0 {vdd}
+vpark park 0 0
+vparkb parkb 0 {vdd}
 
+
+.save v(vout) v(vin)
+.tran 0.2u {128*tcode}
 .control
+run
+* OFFSET AT THE END OF EACH CODE'S SLOT
+* On the 0.2 us grid of the run, 47.5 points into each 10 us slot (tcode above).
+linearize v(vout) v(vin)
 let vos = vector(128)
 let c = 0
 while c < 128
-  alterparam code = $&c
-  reset
-  op
-  let vos[c] = (v(vout)-v(vin))*1e3
+  let k = floor((c + 0.95)*50)
+  let vos[c] = (v(vout)[k] - v(vin)[k])*1e3
   let c = c + 1
 end
 * STEPS BETWEEN ADJACENT CODES

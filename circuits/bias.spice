@@ -63,4 +63,17 @@ xmg4 bias_ok x vss vss sg13_hv_nmos w=1u l=1u
 cw_vp vp vss 20f
 cw_vn vn vss 20f
 cw_y y vss 10f
+cw_pa pa vss 5f
+cw_vnc vnc vss 5f
+cw_sb sb vss 5f
+cw_vr vr vss 5f
+cw_x x vss 5f
+cw_so1 so1 vss 5f
+cw_so2 so2 vss 5f
+cw_so3 so3 vss 5f
+cw_p3 p3 vss 5f
+cw_vd3 vd3 vss 5f
+cw_yb yb vss 5f
+cw_og og vss 5f
+cw_bias_ok bias_ok vss 5f
 .ends bias

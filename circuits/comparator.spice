@@ -35,4 +35,18 @@ xm19 qb s1 vdda vdda sg13_hv_pmos w=1u l=0.45u
 xm20 qb q vdda vdda sg13_hv_pmos w=1u l=0.45u
 xm21 qb s1 n2 vss sg13_hv_nmos w=1u l=0.45u
 xm22 n2 q vss vss sg13_hv_nmos w=1u l=0.45u
+* estimated wire loads, 10 fF a node (generous for this cell). They also keep the solver
+* through the start of each decision, where every node leaves 0 V at once (design notes)
+cw_tail tail vss 10f
+cw_x1 x1 vss 10f
+cw_x2 x2 vss 10f
+cw_o1 o1 vss 10f
+cw_o2 o2 vss 10f
+cw_s1 s1 vss 10f
+cw_s2 s2 vss 10f
+cw_q q vss 10f
+cw_qb qb vss 10f
+cw_n1 n1 vss 10f
+cw_n2 n2 vss 10f
+cw_ckb ckb vss 10f
 .ends comparator

@@ -73,4 +73,26 @@ cw_va va_b vss 5f
 cw_vc vc_b vss 5f
 cw_hr hr_b vss 5f
 cw_ts ts vss 5f
+cw_vnb vnb vss 5f
+cw_d1 d1 vss 5f
+cw_d2 d2 vss 5f
+cw_nv nv vss 5f
+cw_vgt vgt vss 5f
+cw_pt pt vss 5f
+cw_vs vs vss 5f
+cw_mt mt vss 5f
+cw_dr dr vss 5f
+cw_vcap vcap vss 5f
+cw_rs1 rs1 vss 5f
+cw_rst rst vss 5f
+cw_tdone tdone vss 5f
+cw_bias_b bias_b vss 5f
+cw_o1 o1 vss 5f
+cw_o2 o2 vss 5f
+cw_o3 o3 vss 5f
+cw_all_ok all_ok vss 5f
+cw_r1 r1 vss 5f
+cw_pn0 pn0 vss 5f
+cw_por por vss 5f
+cw_por_n por_n vss 5f
 .ends por
