@@ -16,6 +16,12 @@ vcc vcore 0 pwl(0 0 100u {vcore} 1.3m {vcore} 1.301m 0 1.321m 0 1.322m {vcore})
 vclk_f clk_f 0 0.5
 aclk clk_f clk_free clk_1mhz
 .model clk_1mhz d_osc(cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
+* STEP CONTROL (bench only, drives nothing but its 1 kOhm)
+* Breakpoints 20 ns before each clock edge keep the analog step that reaches an edge short. d_cosim
+* cannot take back a logic step, and a rejected analog step just after an edge ends the run with
+* "time reversal"; with these breakpoints none was seen at tt.
+vbp bp 0 pulse(0 1 0.48u 1n 1n 0.248u 0.5u)
+rbp bp 0 1k
 adone [done] [done_d] done_in
 .model done_in adc_bridge(in_low=0.45 in_high=0.65 rise_delay=1n fall_delay=1n)
 agate [clk_free ~done_d] clk clk_and

@@ -16,6 +16,12 @@ rsrc vsrc vin 10k
 vclk_f clk_f 0 0.5
 aclk clk_f clk clk_1mhz
 .model clk_1mhz d_osc(cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
+* STEP CONTROL (bench only, drives nothing but its 1 kOhm)
+* Breakpoints 20 ns before each clock edge keep the analog step that reaches an edge short. d_cosim
+* cannot take back a logic step, and a rejected analog step just after an edge ends the run with
+* "time reversal"; with these breakpoints none was seen at tt.
+vbp bp 0 pulse(0 1 0.48u 1n 1n 0.248u 0.5u)
+rbp bp 0 1k
 
 * BUFFER AND LOAD
 xdut vdda vcore 0 vin vout clk done mitrimbuffer
