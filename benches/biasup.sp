@@ -37,10 +37,18 @@ vbb1 bb1 vdda 0
 vb0 b0 0 0
 vbb0 bb0 vdda 0
 
-.save v(vdda) i(vam)
+* END OF THE RUN, read back so that an aborted run prints failing figures, never partial ones
+vstop tstop 0 {tramp+300u}
+rstop tstop 0 1meg
+.save v(tstop) v(vdda) i(vam)
 .tran 0.2u {tramp+300u}
 .control
 run
+let tfin = v(tstop)[0]
+let aborted = 0
+if time[length(time)-1] < 0.999*tfin
+  let aborted = 1
+end
 let ib = abs(i(vam))
 let n = length(time)
 let ifinal = ib[n-1]
@@ -59,6 +67,10 @@ if tb < 0
   let tb = 0
 end
 let ibf = ifinal*1e9
+if aborted > 0
+  let ibf = 0
+  let tb = 9999
+end
 echo "ib_ota_na = $&ibf"
 echo "t_bias_us = $&tb"
 .endc

@@ -30,10 +30,18 @@ cl vc 0 1n
 radc vout 0 60k
 cdone done 0 10f
 
-.save v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
+* END OF THE RUN, read back so that an aborted run prints failing figures, never partial ones
+vstop tstop 0 {tramp+1.4m}
+rstop tstop 0 1meg
+.save v(tstop) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
 .tran 0.5u {tramp+1.4m}
 .control
 run
+let tfin = v(tstop)[0]
+let aborted = 0
+if time[length(time)-1] < 0.999*tfin
+  let aborted = 1
+end
 let tend = time[length(time)-1]
 let e = abs(v(vout)-v(vin))
 let tw = tend - 20u
@@ -48,6 +56,10 @@ let tq = tend - 50u
 meas tran i_end avg i(vdd) from=$&tq to=$&tend
 let iq = -i_end*1e6
 if dmax < 0.6
+  let iq = 999
+end
+if aborted > 0
+  let vos = 99
   let iq = 999
 end
 echo "vos_abs_mv = $&vos"

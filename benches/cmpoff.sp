@@ -40,11 +40,13 @@ vbb0 bb0 0 {vdd}
 
 * COMPARATOR ALONE, RAMPED
 * inp ramps from -100 mV to +100 mV about 0.9 V in 200 us, 1 mV a decision; both inputs through 100 kOhm,
-* like n2 and vref_cal, so kickback counts. The clock comes through a level shifter.
+* like n2 and vref_cal, with their 15 fF of wire, so kickback counts. The clock comes through a level shifter.
 vcm cm 0 0.9
 vramp rp cm pwl(0 -100m 50u -100m 250u 100m)
 rcp rp cinp 100k
 rcn cm cinn 100k
+cw_p cinp 0 15f
+cw_n cinn 0 15f
 vck lck 0 pulse(0 1.2 2u 5n 5n 495n 1u)
 xdrv lck_b lck vcore 0 sg13g2_buf_1
 vporoff poroff 0 0

@@ -1,47 +1,60 @@
-mismatch: offset before trim at code 64, follower, DC
-.include "$ROOT/circuits/mitrimbuffer_analog.spice"
-.include "$ROOT/benches/nodeset_run.spice"
-.param code=64
+mismatch: offset before trim, at code 64, of the follower settled after power-up
 
 * SUPPLIES AND INPUT
-vdd vdda 0 {vdd}
-vcc vcore 0 {vcore}
-vsrc vsrc 0 1.2
+* The supplies ramp up in 20 us and the follower settles on 1 nF. The operating point with
+* mismatch failed in 7 of 30 samples even from the run-mode nodesets, so it is not used.
+vdd vdda 0 pwl(0 0 20u {vdd})
+vsrc vsrc 0 pwl(0 0 20u 1.2)
 rsrc vsrc vin 10k
 
-* FOLLOWER
-xdut vdda vcore 0 vin vout vout t6 t5 t4 t3 t2 t1 t0 cal_n park_n cmp_ck cmp por_n mitrimbuffer_analog
+* FOLLOWER, SIGNAL PATH ONLY
+* As in the trim bench: the blocks that carry the offset (bias, amplifier, trim DAC, input switch).
+* The comparator, por and shifters draw no DC current from them; the comparator's inputs are
+* loaded by their wires. The load plays no part in a DC offset; 1 nF settles sooner.
+xbias vdda 0 ib_ota ib_dac ib_por bias_ok bias
+xota vdda 0 vin inn vout trimp trimn park parkb n2 vref_cal ib_ota ota
+xdac vdda 0 ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
+xmux vdda 0 vin vout inn cal calb inmux
+cw_n2 n2 0 15f
+cw_vref vref_cal 0 15f
 resr vout vc 0.05
-cl vc 0 10n
+cl vc 0 1n
 radc vout 0 60k
 
-* CONTROL AS THE LOGIC HOLDS IT WHEN RUNNING
-vl6 l6 0 {vcore*(1-floor(code/64))}
-vl5 l5 0 {vcore*(floor(code/32)-2*floor(code/64))}
-vl4 l4 0 {vcore*(floor(code/16)-2*floor(code/32))}
-vl3 l3 0 {vcore*(floor(code/8)-2*floor(code/16))}
-vl2 l2 0 {vcore*(floor(code/4)-2*floor(code/8))}
-vl1 l1 0 {vcore*(floor(code/2)-2*floor(code/4))}
-vl0 l0 0 {vcore*(code-2*floor(code/2))}
-vlcal lcal 0 {vcore}
-vlpark lpark 0 {vcore}
-vlck lck 0 0
-xo6 t6 l6 vcore 0 sg13g2_buf_1
-xo5 t5 l5 vcore 0 sg13g2_buf_1
-xo4 t4 l4 vcore 0 sg13g2_buf_1
-xo3 t3 l3 vcore 0 sg13g2_buf_1
-xo2 t2 l2 vcore 0 sg13g2_buf_1
-xo1 t1 l1 vcore 0 sg13g2_buf_1
-xo0 t0 l0 vcore 0 sg13g2_buf_1
-xocal cal_n lcal vcore 0 sg13g2_buf_1
-xopark park_n lpark vcore 0 sg13g2_buf_1
-xock cmp_ck lck vcore 0 sg13g2_buf_1
-ccmp cmp 0 5f
-cpor por_n 0 5f
+* CODE 64 AND RUN MODE, AT THE SHIFTERS' OUTPUT LEVELS (THE RAILS)
+vb6 b6 0 pwl(0 0 20u {vdd})
+vbb6 bb6 0 0
+vb5 b5 0 0
+vbb5 bb5 0 pwl(0 0 20u {vdd})
+vb4 b4 0 0
+vbb4 bb4 0 pwl(0 0 20u {vdd})
+vb3 b3 0 0
+vbb3 bb3 0 pwl(0 0 20u {vdd})
+vb2 b2 0 0
+vbb2 bb2 0 pwl(0 0 20u {vdd})
+vb1 b1 0 0
+vbb1 bb1 0 pwl(0 0 20u {vdd})
+vb0 b0 0 0
+vbb0 bb0 0 pwl(0 0 20u {vdd})
+vcal cal 0 0
+vcalb calb 0 pwl(0 0 20u {vdd})
+vpark park 0 0
+vparkb parkb 0 pwl(0 0 20u {vdd})
 
+* END OF THE RUN, read back so that an aborted run prints no figure
+vstop tstop 0 300u
+rstop tstop 0 1meg
+.save v(tstop) v(vout) v(vin)
+* 20 ns steps at most, as in the trim bench (see the design notes)
+.tran 0.5u 300u 0 20n
 .control
-op
-let vos = (v(vout)-v(vin))*1e3
-echo "vos_mv = $&vos"
+run
+let n = length(time)
+if time[n-1] > 0.999*v(tstop)[0]
+  meas tran vo avg v(vout) from=280u to=300u
+  meas tran vi avg v(vin) from=280u to=300u
+  let vos = (vo - vi)*1e3
+  echo "vos_mv = $&vos"
+end
 .endc
 .end

@@ -30,17 +30,24 @@ cl vc 0 10n
 radc vout 0 60k
 cdone done 0 10f
 
-.save v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
+* END OF THE RUN, read back so that an aborted run prints failing figures, never partial ones
+vstop tstop 0 {tramp+1.4m}
+rstop tstop 0 1meg
+.save v(tstop) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
 .tran 0.5u {tramp+1.4m}
 .control
 run
+let tfin = v(tstop)[0]
+let aborted = 0
+if time[length(time)-1] < 0.999*tfin
+  let aborted = 1
+end
 let tend = time[length(time)-1]
 let e = abs(v(vout)-v(vin))
 meas tran t25 when v(vdda)=2.4999 rise=1
 let tw = tend - 20u
 meas tran e_end avg e from=$&tw to=$&tend
 let err = e_end*1e3
-echo "err_mv = $&err"
 
 * READY TIME
 * DONE must have risen and the output must be inside 1 mV from then on; otherwise the
@@ -53,7 +60,9 @@ if park_end < 0.5
   meas tran t_unpark when v(xdut.xan.park)=1.0 fall=last
   meas tran vmin_parked min v(vout) from=0 to=$&t_unpark
   let vmp = vmin_parked*1e3
-  echo "vout_min_parked_mv = $&vmp"
+  if aborted < 0.5
+    echo "vout_min_parked_mv = $&vmp"
+  end
   let emax = vecmax(e)
   if e_end < 1m
     meas tran t_in when e=1m cross=last from=$&t_unpark
@@ -68,6 +77,12 @@ if park_end < 0.5
     end
   end
 end
+if aborted > 0
+  let err = 9999
+  let tc = 99000
+  let tr = 99
+end
+echo "err_mv = $&err"
 echo "t_charge_us = $&tc"
 echo "t_ready_ms = $&tr"
 .endc

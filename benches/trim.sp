@@ -1,8 +1,10 @@
 trim: offset of the follower at each of the 128 codes, DC
 
 * SUPPLIES AND INPUT
-vdd vdda 0 {vdd}
-vsrc vsrc 0 1.2
+* The supplies ramp up in 20 us and code 0 is held until {tlead}: at slow the operating point of
+* this loop is not found by gmin or source stepping, and the transient one left codes 0-7 unsettled.
+vdd vdda 0 pwl(0 0 20u {vdd})
+vsrc vsrc 0 pwl(0 0 20u 1.2)
 rsrc vsrc vin 10k
 
 * FOLLOWER, SIGNAL PATH ONLY
@@ -24,21 +26,21 @@ radc vout 0 60k
 * shifters' outputs sit at the rails): bit k is a pulse of period 2^(k+1) tcode with 100 ns edges.
 * A DC sweep over the codes needs gmin stepping at every point in this 120 dB loop and stalls at
 * some, so the follower settles on its 1 nF instead (about 0.6 us a time constant).
-.param tcode=10u tedge=100n
-vb0 b0 0 pulse(0 {vdd} {1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
-vbb0 bb0 0 pulse({vdd} 0 {1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
-vb1 b1 0 pulse(0 {vdd} {2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
-vbb1 bb1 0 pulse({vdd} 0 {2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
-vb2 b2 0 pulse(0 {vdd} {4*tcode} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
-vbb2 bb2 0 pulse({vdd} 0 {4*tcode} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
-vb3 b3 0 pulse(0 {vdd} {8*tcode} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
-vbb3 bb3 0 pulse({vdd} 0 {8*tcode} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
-vb4 b4 0 pulse(0 {vdd} {16*tcode} {tedge} {tedge} {16*tcode-tedge} {32*tcode})
-vbb4 bb4 0 pulse({vdd} 0 {16*tcode} {tedge} {tedge} {16*tcode-tedge} {32*tcode})
-vb5 b5 0 pulse(0 {vdd} {32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
-vbb5 bb5 0 pulse({vdd} 0 {32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
-vb6 b6 0 pulse(0 {vdd} {64*tcode} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
-vbb6 bb6 0 pulse({vdd} 0 {64*tcode} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
+.param tcode=10u tedge=100n tlead=150u
+vb0 b0 0 pulse(0 {vdd} {tlead+1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
+vbb0 bb0 0 pulse({vdd} 0 {tlead+1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
+vb1 b1 0 pulse(0 {vdd} {tlead+2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
+vbb1 bb1 0 pulse({vdd} 0 {tlead+2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
+vb2 b2 0 pulse(0 {vdd} {tlead+4*tcode} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
+vbb2 bb2 0 pulse({vdd} 0 {tlead+4*tcode} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
+vb3 b3 0 pulse(0 {vdd} {tlead+8*tcode} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
+vbb3 bb3 0 pulse({vdd} 0 {tlead+8*tcode} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
+vb4 b4 0 pulse(0 {vdd} {tlead+16*tcode} {tedge} {tedge} {16*tcode-tedge} {32*tcode})
+vbb4 bb4 0 pulse({vdd} 0 {tlead+16*tcode} {tedge} {tedge} {16*tcode-tedge} {32*tcode})
+vb5 b5 0 pulse(0 {vdd} {tlead+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
+vbb5 bb5 0 pulse({vdd} 0 {tlead+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
+vb6 b6 0 pulse(0 {vdd} {tlead+64*tcode} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
+vbb6 bb6 0 pulse({vdd} 0 {tlead+64*tcode} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
 vcal cal 0 0
 vcalb calb 0 {vdd}
 vpark park 0 0
@@ -46,16 +48,18 @@ vparkb parkb 0 {vdd}
 
 
 .save v(vout) v(vin)
-.tran 0.2u {128*tcode}
+* 20 ns steps at most: with longer ones ngspice stalled (timestep too small, trouble at vin)
+* at an arbitrary point of the settling at tt and slow, and in some mismatch samples.
+.tran 0.2u {tlead+128*tcode} 0 20n
 .control
 run
 * OFFSET AT THE END OF EACH CODE'S SLOT
-* On the 0.2 us grid of the run, 47.5 points into each 10 us slot (tcode above).
+* On the 0.2 us grid of the run, 47.5 points into each 10 us slot (tcode and tlead above).
 linearize v(vout) v(vin)
 let vos = vector(128)
 let c = 0
 while c < 128
-  let k = floor((c + 0.95)*50)
+  let k = floor((150u + (c + 0.95)*10u)/0.2u)
   let vos[c] = (v(vout)[k] - v(vin)[k])*1e3
   let c = c + 1
 end

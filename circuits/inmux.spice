@@ -1,4 +1,8 @@
 .subckt inmux vdda vss vin out inn cal calb
+* INPUT FILTER
+* 2 pF at the VIN pin, 8 MHz with the 10 kOhm source: takes the charge that TG2 and the pair's gate
+* throw back at each switching, and left out, the solver stalled on vin (see the design notes).
+xcin vin vss cap_cmim w=36u l=36u
 * NON-OVERLAP: cross-coupled NORs, each waits for the other's path off
 * ron: run path on (cal = 0), ren: calibrate path on (cal = 1)
 xa2 ron rcd na vdda sg13_hv_pmos w=2u l=0.5u
@@ -22,10 +26,12 @@ xd2 renb ren vss vss sg13_hv_nmos w=1u l=0.5u
 xd3 rcd renb vdda vdda sg13_hv_pmos w=1u l=4u
 xd4 rcd renb vss vss sg13_hv_nmos w=0.5u l=4u
 xdc rcd vss cap_cmim w=5u l=5u
+* PMOS at 0.5 um like the NMOS: at the 0.4 um minimum the kit's PSP model stalled the solver
+* (timestep too small) in every bench that switched or settled through these gates.
 * TG1 inn - out (running)
 xt1n inn ron out vss sg13_hv_nmos w=4u l=0.5u
-xt1p inn ronb out vdda sg13_hv_pmos w=8u l=0.4u
+xt1p inn ronb out vdda sg13_hv_pmos w=8u l=0.5u
 * TG2 inn - vin (calibrating)
 xt2n inn ren vin vss sg13_hv_nmos w=4u l=0.5u
-xt2p inn renb vin vdda sg13_hv_pmos w=8u l=0.4u
+xt2p inn renb vin vdda sg13_hv_pmos w=8u l=0.5u
 .ends inmux

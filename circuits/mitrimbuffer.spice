@@ -13,7 +13,7 @@ alogic [clk d_rst_n d_cmp] [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal_n d_park_n 
 alogic_out [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal_n d_park_n d_cmp_ck d_done]
 + [l_t6 l_t5 l_t4 l_t3 l_t2 l_t1 l_t0 l_cal_n l_park_n l_cmp_ck l_done] cal_logic_out
 .model cal_logic_in adc_bridge(in_low=0.45 in_high=0.65 rise_delay=0.1n fall_delay=0.1n)
-.model cal_logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=2n t_fall=2n)
+.model cal_logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=20n t_fall=20n)
 
 * OUTPUT DRIVERS ON THE CORE RAIL
 xo_t6 t6 l_t6 vcore vss sg13g2_buf_1
@@ -32,4 +32,16 @@ xo_done done l_done vcore vss sg13g2_buf_1
 * Logic inputs: a stock cell's input and 20 um of wire.
 cw_por_n por_n vss 5f
 cw_cmp cmp vss 5f
+* Control lines from the logic to the analog level: about 200 um of wire each. Without them the
+* drivers' edges are a few ps, and the solver stalls on them (see the design notes).
+cw_t6 t6 vss 20f
+cw_t5 t5 vss 20f
+cw_t4 t4 vss 20f
+cw_t3 t3 vss 20f
+cw_t2 t2 vss 20f
+cw_t1 t1 vss 20f
+cw_t0 t0 vss 20f
+cw_cal cal_n vss 20f
+cw_park park_n vss 20f
+cw_ck cmp_ck vss 20f
 .ends mitrimbuffer

@@ -1,5 +1,5 @@
 * DESIGN EQUATIONS (first cut, schematic, tt unless noted)
-* output bias: I14 = k (Is - It/2 - Idac) = 60 (4.02 - 3.00 - 0.45) uA = 34 uA (27 slow, 43 fast);
+* output bias: I14 = k (Is - It/2 - Idac) = 60 (3.87 - 3.00 - 0.31) uA = 34 uA (27 slow, 43 fast);
 *   I13 = I14 - 20 uA load = 14 uA (6.7 slow)
 * power-up charge: m2 can sink at most Is - Idac, so the pair leaves 2 I10 in m5 and m14 peaks at
 *   2 k I10 = 72 uA (58 slow, 90 fast); 0 -> 1.2 V at 10 nF: 12 nC / (72 - ~10 uA load) = 190 us,
@@ -33,8 +33,8 @@ xmsb2 sb1 nr vss vss sg13_hv_nmos w=1u l=10u ng=1
 * STAGE 1
 xm1 trimp inp cs cs sg13_hv_pmos w=100u l=2u ng=10           ; weak inversion pair, large area for flicker
 xm2 trimn inn cs cs sg13_hv_pmos w=100u l=2u ng=10
-xm3 trimp nr vss vss sg13_hv_nmos w=7.9u l=10u ng=8            ; sink 4 uA = 3 + 0.45 dac + 0.55 branch
-xm4 trimn nr vss vss sg13_hv_nmos w=7.9u l=10u ng=8
+xm3 trimp nr vss vss sg13_hv_nmos w=7.6u l=10u ng=8            ; sink 3.86 uA = 3 + 0.31 dac + 0.55 branch
+xm4 trimn nr vss vss sg13_hv_nmos w=7.6u l=10u ng=8
 xm5 ng vcn trimp vss sg13_hv_nmos w=4u l=1u ng=1              ; folding cascode
 xm6 n1 vcn trimn vss sg13_hv_nmos w=4u l=1u ng=1
 xm7 ng vbp x7 vdda sg13_hv_pmos w=4u l=1u ng=1                ; mirror cascode
@@ -55,10 +55,10 @@ xm14 out g14 vdda vdda sg13_hv_pmos w=60u l=2u ng=60          ; k = 60 units of 
 
 * PARK SWITCHES
 xsw13n n2 parkb g13 vss sg13_hv_nmos w=2u l=0.5u ng=1
-xsw13p n2 park g13 vdda sg13_hv_pmos w=2u l=0.4u ng=1
+xsw13p n2 park g13 vdda sg13_hv_pmos w=2u l=0.5u ng=1
 xpd13 g13 park vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xsw14 ng park g14 vdda sg13_hv_pmos w=2u l=0.4u ng=1
-xpu14 g14 parkb vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
+xsw14 ng park g14 vdda sg13_hv_pmos w=2u l=0.5u ng=1
+xpu14 g14 parkb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 
 * CALIBRATION REPLICA
 xm14r vref_cal ng vdda vdda sg13_hv_pmos w=1u l=2u ng=1       ; one m14 unit, 1/60

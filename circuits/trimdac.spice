@@ -1,11 +1,12 @@
 .subckt trimdac vdda vss iref b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn
 
 * REFERENCE
-* 0.5 uA from the bias sink into 88 unit widths: 5.7 nA a unit at tt, an LSB of 0.21 mV at the
-* pair (71 units gave 0.26 mV, over the 0.25 mV step limit). Same 4u/10u fingers and two-high
+* 0.5 uA from the bias sink into 104 unit widths: 4.8 nA a unit at tt, an LSB of 0.18 mV at the
+* pair, 0.22 mV at 85 C where kT/q is 19 % larger (71 and 88 units gave 0.26 mV at tt and at fast;
+* the limit is 0.25 mV). Same 4u/10u fingers and two-high
 * stack as the sources, so the ratio holds over VDDA and corners.
-xmr1 r1 iref vdda vdda sg13_hv_pmos w=352u l=10u ng=88
-xmr2 iref iref r1 vdda sg13_hv_pmos w=352u l=10u ng=88
+xmr1 r1 iref vdda vdda sg13_hv_pmos w=416u l=10u ng=104
+xmr2 iref iref r1 vdda sg13_hv_pmos w=416u l=10u ng=104
 
 * SOURCES
 * One two-high stack a bit, 2^k unit fingers wide. A unit is 4u/20u (80 um^2, about 0.6 % sigma),

@@ -51,15 +51,58 @@ and bias_ok also waits for the start-up node to drain, which only a real core cu
 **128 codes took 20 minutes a corner, and the whole buffer's operating point stalled.**
 Symptom: 10 s per operating point; the follower with the DAC in it did not converge in a minute.
 Cause: 129 unit instances of eight-high stacks made a matrix of about 4000 equations.
-Fix: one eight-high stack per bit, 2^k unit fingers wide. Its gate area, and so its mismatch, is that
-of 2^k separate units, at a thirtieth of the devices; the operating point takes 2.6 s.
+Fix: one stack per bit, 2^k unit fingers wide. Its gate area, and so its mismatch, is that of 2^k
+separate units, at a thirtieth of the devices. The stacks are now two high (4u/10u fingers, 80 um^2 a
+unit): taller stacks of narrower fingers matched no better and left nodes near zero bias while the
+reference started, where the PSP model's Newton iterates failed.
 
-**Major-carry step too wide with four-high units.**
-Cause: 0.85 % unit sigma gives 9.6 % sigma on the 63-64 step, 0.26 mV at fast +3 sigma.
-Fix: eight-high stacks (1u/80u a unit), about 5-7 % sigma on that step.
+**A DC sweep of the 128 codes needs gmin stepping at every point and stalls at some codes.**
+Symptom: codes 68, 81 and 89 did not converge; 128 separate operating points took over 20 minutes.
+Cause: the follower's loop gain of about 120 dB with the DAC's high-impedance nodes.
+Fix: the trim bench steps the codes in time, as a binary counter of pulse sources, 10 us a code on
+1 nF, and reads the offset at the end of each slot: 13 s a run.
+
+**Largest step 0.26-0.27 mV, over the 0.25 mV limit.**
+Symptom: trim bench, 71 reference units: 0.267 mV at tt; 88 units: 0.214 mV at tt, 0.262 mV at fast.
+Cause: the step is a fixed fraction of the tail current over gm1, and gm1 is in weak inversion, so the
+step grows as kT/q (19 % from 27 C to 85 C), besides the LSB being set too large.
+Fix: 104 reference units, 4.8 nA a unit: 0.181 mV at tt, 0.171 mV at slow, 0.221 mV at fast. The
+sinks M3-M4 went from 7.9u to 7.6u so that the folding branches keep their current with the smaller
+DAC. The step's temperature drift after calibration stays open (design review S1).
 
 ## Comparator
 
 **Hysteresis of a few mV.**
 Cause: the SR latch loaded the StrongARM's outputs directly, and its input capacitance depends on its
 state. Fix: equal inverters on both outputs ahead of a NAND SR latch.
+
+**Comparator stalled the solver at its decisions (timestep too small, trouble at q, qb, tail).**
+Cause: internal nodes with nothing but device capacitance regenerate in picoseconds.
+Fix: 10 fF of estimated wire on every internal node (tail, x1, x2, o1, o2, s1, s2, q, qb, n1, n2, ckb).
+
+## Whole buffer and its simulation
+
+**The whole buffer stopped at logic events: "time reversal ... in Icarus Shim VPI".**
+Cause: d_cosim cannot take back a logic step; when the analog step that crossed a clock edge was
+rejected after Icarus had advanced, ngspice asked it to go back.
+Fix (bench side): a 1 kOhm dummy source with breakpoints 20 ns before every clock edge keeps the step
+that reaches an edge short. No reversal has been seen since.
+
+**Then it stopped just after a logic output changed: timestep too small, trouble at xmux.ron or qb.**
+Symptom: at tt the start-up stopped at 379.501 us, the moment cal_n left the logic, and in samples at
+comparator clock edges. The same analog level driven by a PWL source through the same bridge and
+buffer ran through; driven by a small Verilog counter through d_cosim it stopped at the same moment.
+Cause: the logic's output bridge switched in 2 ns, and the stock buffer after it in a few ps onto no
+load; with the logic in d_cosim ngspice could not find a step past that edge.
+Fix: the bridge ramps in 20 ns (the stock buffers after it give the real edge), and the control lines
+from the logic to the analog level carry their estimated 20 fF of wire.
+
+**Benches without the logic stopped at an arbitrary point of a settling: timestep too small at vin.**
+Symptom: trim bench at tt at 31.3 us whatever reltol, abstol, gmin, itl4, trap or bypass; mismatch and
+trim samples likewise. A copy of the kit's model cards with impact ionization off (swimpact = 0), used
+for this diagnosis only and for no figure, ran; so did driving vin from 1 Ohm. Lengthening the input
+switches' PMOS from 0.4 um to 0.5 um or a 2 pF filter at VIN moved the stall but did not remove it.
+Cause: not found; the stall follows the kit's PSP 103 impact-ionization term.
+Fix (bench side): trim and mismatch take steps of 20 ns at most; all 36 trim runs and the mismatch
+samples ran so. The input switches keep 0.5 um and the 2 pF input filter, which stand on their own
+(switch charge at VIN).
