@@ -39,10 +39,12 @@ vb0 b0 0 0
 vbb0 bb0 0 {vdd}
 
 * COMPARATOR ALONE, RAMPED
-* inp ramps from -100 mV to +100 mV about 0.9 V in 200 us, 1 mV a decision; both inputs through 100 kOhm,
+* inp ramps from -100 mV to +100 mV about 0.9 V in 50 us, 4 mV a decision: referred through the gain
+* to n2 (about 100 dB) a step is well under a microvolt, and fewer decisions give the solver fewer
+* chances to stall (see the design notes). Both inputs through 100 kOhm,
 * like n2 and vref_cal, with their 15 fF of wire, so kickback counts. The clock comes through a level shifter.
 vcm cm 0 0.9
-vramp rp cm pwl(0 -100m 50u -100m 250u 100m)
+vramp rp cm pwl(0 -100m 50u -100m 100u 100m)
 rcp rp cinp 100k
 rcn cm cinn 100k
 cw_p cinp 0 15f
@@ -67,7 +69,8 @@ let gdb = db(abs(g_x))
 echo "gain_n2_db = $&gdb"
 
 * COMPARATOR OFFSET
-tran 0.2u 250u
+* 20 ns steps at most, as in the trim bench (see the design notes)
+tran 0.2u 100u 0 20n
 * The ramp's source value is read, not the comparator's pin, which carries the kickback.
 * q must be low before the ramp starts, so that its first rise is a decision.
 meas tran q_before find v(q) at=49u

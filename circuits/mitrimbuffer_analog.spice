@@ -27,7 +27,10 @@ xdac vdda vss ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trim
 xmux vdda vss vin fb inn cal calb inmux
 
 * OFFSET SIGN
-xcmp vdda vss n2 vref_cal ck q qb comparator
+* While parked, a code below the balance leaves the pair's offset acting as inp > inn, which pulls n1
+* up and n2 down: q (cmp) is high when n2 is below vref_cal, i.e. while the code is still too low,
+* as the logic expects. (With n2 on the comparator's + input the search ran to code 0 or 127.)
+xcmp vdda vss vref_cal n2 ck q qb comparator
 xdn_cmp vcore vss q cmp leveldn
 
 * ESTIMATED WIRE LOADS

@@ -98,8 +98,9 @@ Three further cases were found by reading the plan and the specification. Each h
      - With binary weights the 63-64 step has sqrt(127) times the unit sigma. Offsets centre on code
        64, so the likeliest code sits on the widest step, and no row runs the trim with mismatch.
      - medium
-     - Unit matching budgeted (eight-high 1u/80u units, 5-7 % sigma on that step) or thermometer
-       upper bits; the trim bench runs with mismatch seeds too.
+     - Unit matching budgeted (80 um^2 a unit, about 0.6 % sigma, so the carry's sigma is about
+       7 % of a step) with the step itself held at 0.18 mV at tt; the trim bench runs with ten
+       mismatch seeds at each corner, and its largest step is held to 0.25 mV.
      - trim_step_seeds row (the project's own)
    * - S3
      - A user stops CLK after DONE as allowed. A later supply dip re-asserts por, which parks the
