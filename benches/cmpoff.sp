@@ -78,7 +78,8 @@ meas tran t_flip when v(q)=1.0 rise=1 from=50u
 let vr = v(rp) - v(cm)
 meas tran vos_cmp find vr at=$&t_flip
 let vc_mv = vos_cmp*1e3
-let vin_uv = abs(vos_cmp)/abs(g_x)*1e6
+* g_x lives in the DC plot (dc1); the transient made a new current plot
+let vin_uv = abs(vos_cmp)/abs(dc1.g_x)*1e6
 if q_before > 0.6
   let vin_uv = 999
 end

@@ -1,4 +1,8 @@
 .subckt trimdac vdda vss iref b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn
+* TEMPERATURE (design review S1, not built yet): a unit is a fixed fraction of the bias current, so
+* a code is worth volts in proportion to kT/q at the weak-inversion pair, and a trim found at 27 C
+* is 19 % off at 85 C. The rule for the next cut: derive the unit from a temperature-stable voltage
+* over rppd, so that a code holds in millivolts; its bench holds the 27 C code at -20 C and 85 C.
 
 * REFERENCE
 * 0.5 uA from the bias sink into 104 unit widths: 4.8 nA a unit at tt, an LSB of 0.18 mV at the

@@ -95,7 +95,9 @@ buffer ran through; driven by a small Verilog counter through d_cosim it stopped
 Cause: the logic's output bridge switched in 2 ns, and the stock buffer after it in a few ps onto no
 load; with the logic in d_cosim ngspice could not find a step past that edge.
 Fix: the bridge ramps in 20 ns (the stock buffers after it give the real edge), and the control lines
-from the logic to the analog level carry their estimated 20 fF of wire.
+from the logic to the analog level carry their estimated 20 fF of wire. With both, the start-up at tt
+runs through; some mismatch samples still stop a few ns into the cal_n edge (trouble at vin), which
+is the stall of the next note.
 
 **Benches without the logic stopped at an arbitrary point of a settling: timestep too small at vin.**
 Symptom: trim bench at tt at 31.3 us whatever reltol, abstol, gmin, itl4, trap or bypass; mismatch and
@@ -106,3 +108,19 @@ Cause: not found; the stall follows the kit's PSP 103 impact-ionization term.
 Fix (bench side): trim and mismatch take steps of 20 ns at most; all 36 trim runs and the mismatch
 samples ran so. The input switches keep 0.5 um and the 2 pF input filter, which stand on their own
 (switch charge at VIN).
+
+**Comparator bench stopped at a decision whatever the comparator's lengths or input load.**
+Symptom: cmpoff stopped at 82.0015 us (a clock edge) with 0.45 um or 0.5 um devices and with 15 fF or
+100 fF at its inputs; the comparator alone with its shifters stopped at 210 us. With the diagnosis
+copy of the model cards (impact ionization off) the comparator alone ran the whole ramp.
+Cause: the stall above, at the comparator's regeneration.
+Fix (bench side): 20 ns steps at most, and a ramp of 50 decisions instead of 200 (4 mV a decision is
+still far under a microvolt at the OTA's input).
+
+**The calibration ran to code 0: VOUT 11 mV from VIN at tt.**
+Symptom: startup bench, err_mv 11.3; n2 sat at 0 V through all seven decisions while vref_cal was at
+1.3-1.7 V, so every bit was cleared.
+Cause: the comparator had n2 on its + input, so q was high for a code that is too high; the logic
+keeps a bit while q is high, which it takes to mean "still too low".
+Fix: vref_cal on the comparator's + input. err_mv 0.061 at tt (signoff sim signoff/mitrimbuffer.toml
+startup --corner tt, schematic).
