@@ -41,13 +41,27 @@ cpor por_n 0 5f
 
 .control
 op
+* OPERATING POINT CHECK: the follower must hold VOUT within 10 mV of VIN. At slow ngspice's gmin and
+* source stepping fail and its transient fallback can leave the loop railed; a figure from that
+* state would be of a wrong circuit, so a failing value is printed instead.
+let opbad = 0
+if abs(v(vout)-v(vin)) > 10m
+  let opbad = 1
+end
 let i11 = abs(@n.xdut.xota.xm11.nsg13_hv_pmos[ids])*1e6
 let i13 = abs(@n.xdut.xota.xm13.nsg13_hv_nmos[ids])*1e6
+if op1.opbad > 0
+  let i11 = 0
+  let i13 = 0
+end
 echo "i_m11_ua = $&i11"
 echo "i_m13_ua = $&i13"
 ac lin 1 1m 1m
 let a = v(vout)/(v(vin)-v(xdut.inn))
 let adb = db(a)
+if op1.opbad > 0
+  let adb = -999
+end
 echo "adc_db = $&adb"
 .endc
 .end

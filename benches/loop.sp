@@ -43,6 +43,13 @@ cpor por_n 0 5f
 
 .control
 op
+* OPERATING POINT CHECK: the follower must hold VOUT within 10 mV of VIN. At slow ngspice's gmin and
+* source stepping fail and its transient fallback can leave the loop railed; a figure from that
+* state would be of a wrong circuit, so a failing value is printed instead.
+let opbad = 0
+if abs(v(vout)-v(vin)) > 10m
+  let opbad = 1
+end
 alter vi acmag=1
 alter ii acmag=0
 ac dec 20 0.01 100meg
@@ -57,6 +64,11 @@ let tl = -1/(1-1/(2*(ip1*vp2-vp1*ip2)+vp1+ip2))
 let tmag = db(tl)
 let tph = 180/pi*cph(tl)
 meas ac f0 when tmag=0 fall=1
+if op1.opbad > 0
+  let f0 = -1
+  echo "pm_deg = -999"
+  echo "ugf_khz = 0"
+end
 if f0 > 0
   meas ac ph0 find tph at=f0
   let pm = 180 + ph0

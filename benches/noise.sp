@@ -41,9 +41,19 @@ cpor por_n 0 5f
 
 .control
 op
+* OPERATING POINT CHECK: the follower must hold VOUT within 10 mV of VIN. At slow ngspice's gmin and
+* source stepping fail and its transient fallback can leave the loop railed; a figure from that
+* state would be of a wrong circuit, so a failing value is printed instead.
+let opbad = 0
+if abs(v(vout)-v(vin)) > 10m
+  let opbad = 1
+end
 noise v(vout) vsrc dec 20 1 1k
 setplot noise2
 let vn = onoise_total*1e6
+if op1.opbad > 0
+  let vn = 999
+end
 echo "vn_uvrms = $&vn"
 .endc
 .end

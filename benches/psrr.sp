@@ -41,8 +41,18 @@ cpor por_n 0 5f
 
 .control
 op
+* OPERATING POINT CHECK: the follower must hold VOUT within 10 mV of VIN. At slow ngspice's gmin and
+* source stepping fail and its transient fallback can leave the loop railed; a figure from that
+* state would be of a wrong circuit, so a failing value is printed instead.
+let opbad = 0
+if abs(v(vout)-v(vin)) > 10m
+  let opbad = 1
+end
 ac lin 1 50 50
 let p = -db(v(vout))
+if op1.opbad > 0
+  let p = -999
+end
 echo "psrr50_db = $&p"
 .endc
 .end
