@@ -108,4 +108,4 @@ Three further cases were found by reading the plan and the specification. Each h
      - high
      - The port contract states that CLK must run whenever DONE is low; por_n clears DONE
        asynchronously, so a clock gated by DONE restarts by itself.
-     - make clock-gated (CLK gated by DONE, VCORE dip, recovery required)
+     - make clock-gated (CLK gated by DONE, VCORE lost for 20 us, recovery required): recovered

@@ -124,3 +124,17 @@ Cause: the comparator had n2 on its + input, so q was high for a code that is to
 keeps a bit while q is high, which it takes to mean "still too low".
 Fix: vref_cal on the comparator's + input. err_mv 0.061 at tt (signoff sim signoff/mitrimbuffer.toml
 startup --corner tt, schematic).
+
+**Small-signal benches at slow printed figures of a wrong circuit (gain -43 dB, noise 0.54 uVrms).**
+Symptom: at 2.5 V, -20 C the operating point of the follower is not found by gmin or source stepping;
+ngspice's transient fallback left M13 off and the loop railed, and the noise figure from that state
+passed its row.
+Cause: the nodesets are those of tt (benches/nodeset_run.spice), far off for the VDDA-referred nodes
+at 2.5 V. The circuit itself works at slow: the whole start-up there settles to 0.027 mV.
+Fix so far: gain, loop, noise and psrr check that VOUT is within 10 mV of VIN after the operating
+point and print a failing value otherwise. Open: nodesets that follow the corner's supply.
+
+**The whole buffer's supply current varies from 33 to 81 uA over mismatch samples (48 uA nominal).**
+Cause: M14 carries k = 60 times the folding branch current, which is the small difference
+Is - It/2 - Idac/2 (about 0.56 uA) of larger sink and tail currents from separate mirrors.
+Fix: none in the first cut; listed (iq_mismatch).
