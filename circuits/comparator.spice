@@ -35,8 +35,8 @@ xm19 qb s1 vdda vdda sg13_hv_pmos w=1u l=0.45u
 xm20 qb q vdda vdda sg13_hv_pmos w=1u l=0.45u
 xm21 qb s1 n2 vss sg13_hv_nmos w=1u l=0.45u
 xm22 n2 q vss vss sg13_hv_nmos w=1u l=0.45u
-* estimated wire loads, 10 fF a node (generous for this cell). They also keep the solver
-* through the start of each decision, where every node leaves 0 V at once (design notes)
+* estimated wire loads, 10 fF a node (generous for this cell). They also made the comparator alone
+* run through its decisions in ngspice; with the OTA beside it stalls still occur (design notes)
 cw_tail tail vss 10f
 cw_x1 x1 vss 10f
 cw_x2 x2 vss 10f

@@ -1,7 +1,7 @@
 .subckt inmux vdda vss vin out inn cal calb
 * INPUT FILTER
 * 2 pF at the VIN pin, 8 MHz with the 10 kOhm source: takes the charge that TG2 and the pair's gate
-* throw back at each switching, and left out, the solver stalled on vin (see the design notes).
+* throw back at each switching. (It did not cure the solver's stalls at vin; see the design notes.)
 xcin vin vss cap_cmim w=36u l=36u
 * NON-OVERLAP: cross-coupled NORs, each waits for the other's path off
 * ron: run path on (cal = 0), ren: calibrate path on (cal = 1)
@@ -26,8 +26,8 @@ xd2 renb ren vss vss sg13_hv_nmos w=1u l=0.5u
 xd3 rcd renb vdda vdda sg13_hv_pmos w=1u l=4u
 xd4 rcd renb vss vss sg13_hv_nmos w=0.5u l=4u
 xdc rcd vss cap_cmim w=5u l=5u
-* PMOS at 0.5 um like the NMOS: at the 0.4 um minimum the kit's PSP model stalled the solver
-* (timestep too small) in every bench that switched or settled through these gates.
+* PMOS at 0.5 um like the NMOS, clear of the 0.4 um edge of the model's range. The solver's stalls
+* at vin were first blamed on 0.4 um; at 0.5 um they moved but stayed (design notes).
 * TG1 inn - out (running)
 xt1n inn ron out vss sg13_hv_nmos w=4u l=0.5u
 xt1p inn ronb out vdda sg13_hv_pmos w=8u l=0.5u

@@ -32,8 +32,9 @@ xo_done done l_done vcore vss sg13g2_buf_1
 * Logic inputs: a stock cell's input and 20 um of wire.
 cw_por_n por_n vss 5f
 cw_cmp cmp vss 5f
-* Control lines from the logic to the analog level: about 200 um of wire each. Without them the
-* drivers' edges are a few ps, and the solver stalls on them (see the design notes).
+* Control lines from the logic to the analog level: about 200 um of wire each. They also slow the
+* drivers' few-ps edges, which with the 20 ns bridge ramp got the solver past the logic's edges
+* (see the design notes).
 cw_t6 t6 vss 20f
 cw_t5 t5 vss 20f
 cw_t4 t4 vss 20f

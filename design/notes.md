@@ -77,8 +77,10 @@ Cause: the SR latch loaded the StrongARM's outputs directly, and its input capac
 state. Fix: equal inverters on both outputs ahead of a NAND SR latch.
 
 **Comparator stalled the solver at its decisions (timestep too small, trouble at q, qb, tail).**
-Cause: internal nodes with nothing but device capacitance regenerate in picoseconds.
-Fix: 10 fF of estimated wire on every internal node (tail, x1, x2, o1, o2, s1, s2, q, qb, n1, n2, ckb).
+Cause, as first read: internal nodes with nothing but device capacitance regenerate in picoseconds.
+Fix: 10 fF of estimated wire on every internal node (tail, x1, x2, o1, o2, s1, s2, q, qb, n1, n2, ckb);
+the comparator alone then ran 800 decisions. In the cmpoff bench it still stalls: see the stall
+traced to the model's impact-ionization term below.
 
 ## Whole buffer and its simulation
 
