@@ -34,9 +34,11 @@ test: build/tests/sar_cal_tb.vvp build/venv/bin/pytest
 	grep -q '^[0-9]* passed, 0 failed$$' build/tests/sar_cal_tb.log
 	build/venv/bin/pytest -q tests
 
-# The main job: the whole buffer powering up and calibrating at the typical corner
+# The main job: the whole buffer powering up and calibrating at the typical corner, one run, 10 nF
 startup: rtl
-	$(SIGNOFF) sim $(CONFIG) startup --corner tt
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 && \
+	echo "make startup: one whole-buffer run at tt (schematic) took $$(( $$(date +%s) - start )) s"
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)

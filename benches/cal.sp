@@ -12,15 +12,23 @@ vsrc vsrc 0 pwl(0 0 {tramp/2} 1.2)
 rsrc vsrc vin 10k
 
 * CLOCK
-* 1 MHz in the event domain, straight into the logic.
+* 1 MHz in the event domain, into the logic. The port contract lets the user stop CLK once DONE is
+* high; the bench does, with CLK gated by DONE, so that nothing switches after DONE (as in use) and
+* the run after DONE is quick. por clears DONE without a clock, so a recalibration would restart it.
 vclk_f clk_f 0 0.5
-aclk clk_f clk clk_1mhz
+aclk clk_f clk_free clk_1mhz
 .model clk_1mhz d_osc(cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
+adone [done] [done_d] done_in
+.model done_in adc_bridge(in_low=0.45 in_high=0.65 rise_delay=1n fall_delay=1n)
+agate [clk_free ~done_d] clk clk_and
+.model clk_and d_and(rise_delay=1n fall_delay=1n)
 * STEP CONTROL (bench only, drives nothing but its 1 kOhm)
 * Breakpoints 20 ns before each clock edge keep the analog step that reaches an edge short. d_cosim
 * cannot take back a logic step, and a rejected analog step just after an edge ends the run with
-* "time reversal"; with these breakpoints none was seen at tt.
-vbp bp 0 pulse(0 1 0.48u 1n 1n 0.248u 0.5u)
+* "time reversal"; with these breakpoints none was seen at tt. The pulse rises 20 ns before each rising
+* edge and falls 20 ns before each falling one, so it adds no other breakpoints. It stops 1.2 ms after
+* the supply's ramp, the limit of t_ready: a run whose clock is still needed then fails its row anyway.
+vbp bp 0 pulse(0 1 0.48u 1n 1n 0.498u 1u {floor((tramp+1.2m)/1u+0.5)})
 rbp bp 0 1k
 
 * BUFFER AND LOAD

@@ -9,7 +9,12 @@ vcc vcore 0 {vcore}
 * inn is fed through 1 kOhm, about the input switch's on-resistance.
 vsrc vsrc 0 1.2
 rsrc vsrc vinp 10k
-vdiff vinn_s vsrc dc 0
+* Bench-side servo: it sets inn's DC so that n2 rests near vref_cal, where the comparator decides (the
+* parked state of the calibration's last decision): inn = vinp + 0.1 (vref_cal - n2). With the stage's
+* 1e5 that holds n2 within 10 mV for each mV of offset. The gain below is the ratio of the nodes'
+* own AC voltages, so the servo, which sets only the operating point, does not enter it.
+eservo s vsrc vref_cal n2 0.1
+vdiff vinn_s s dc 0 ac 1
 rinn vinn_s vinn 1k
 xbias vdda 0 ib_ota ib_dac ib_por bias_ok bias
 xpor vdda vcore 0 bias_ok vinp ib_por por por_n por
@@ -59,13 +64,16 @@ cqc qc 0 5f
 
 .control
 * GAIN TO N2, PARKED
-dc vdiff -3m 3m 10u
-let dv = v(n2) - v(vref_cal)
-let vd = v(vinp) - v(vinn)
-meas dc v_x when dv=0 cross=1
-let g = deriv(dv)/deriv(vd)
-meas dc g_x find g at=$&v_x
-let gdb = db(abs(g_x))
+* Small-signal gain from the OTA's input to n2 at the parked operating point, at 0.1 Hz (below
+* every pole of the parked stage; the servo has no pole of its own, and the ratio of the nodes' voltages
+* leaves it out). The operating point's n2 - vref_cal is printed
+* to show the servo held it.
+op
+let n2err = (v(n2) - v(vref_cal))*1e3
+echo "n2_minus_vref_mv = $&n2err"
+ac lin 1 0.1 0.1
+let g_x = abs((v(n2) - v(vref_cal))/(v(vinp) - v(vinn)))
+let gdb = db(g_x)
 echo "gain_n2_db = $&gdb"
 
 * COMPARATOR OFFSET
@@ -78,8 +86,8 @@ meas tran t_flip when v(q)=1.0 rise=1 from=50u
 let vr = v(rp) - v(cm)
 meas tran vos_cmp find vr at=$&t_flip
 let vc_mv = vos_cmp*1e3
-* g_x lives in the DC plot (dc1); the transient made a new current plot
-let vin_uv = abs(vos_cmp)/abs(dc1.g_x)*1e6
+* g_x lives in the AC plot (ac1); the transient made a new current plot
+let vin_uv = abs(vos_cmp)/ac1.g_x*1e6
 if q_before > 0.6
   let vin_uv = 999
 end

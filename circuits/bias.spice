@@ -27,17 +27,14 @@ xms vp x vss vss sg13_hv_nmos w=1u l=1u
 * mx at twice mn1's width sinks 1 uA once the core runs, well over the pull-up below
 xmx x vn vss vss sg13_hv_nmos w=80u l=1u ng=8
 * Weak pull-up on x so that the start-up also holds at DC, where the cap is open: without it
-* the zero-current state is a valid operating point. Ten 0.3u/10u in series, about 0.1 uA.
-xsu1 x vss su1 vdda sg13_hv_pmos w=0.3u l=10u
-xsu2 su1 vss su2 vdda sg13_hv_pmos w=0.3u l=10u
-xsu3 su2 vss su3 vdda sg13_hv_pmos w=0.3u l=10u
-xsu4 su3 vss su4 vdda sg13_hv_pmos w=0.3u l=10u
-xsu5 su4 vss su5 vdda sg13_hv_pmos w=0.3u l=10u
-xsu6 su5 vss su6 vdda sg13_hv_pmos w=0.3u l=10u
-xsu7 su6 vss su7 vdda sg13_hv_pmos w=0.3u l=10u
-xsu8 su7 vss su8 vdda sg13_hv_pmos w=0.3u l=10u
-xsu9 su8 vss su9 vdda sg13_hv_pmos w=0.3u l=10u
-xsu10 su9 vss vdda vdda sg13_hv_pmos w=0.3u l=10u
+* the zero-current state is a valid operating point. Three diode-connected 1u/10u PMOS in series:
+* at zero bias any current above mx's leakage lifts x to about vdda - 3 |VT| and ms starts the core;
+* running (x near 0) they pass 25 nA at tt, 112 nA at fast and 17 pA at slow, all far under mx's
+* 1 uA, and none sits in deep triode. (The first cut's ten 0.3u/10u devices with their gates at vss
+* passed 0.1 uA in deep triode at VSG = VDDA, and stalled ngspice: see the design notes.)
+xsu1 x x su1 vdda sg13_hv_pmos w=1u l=10u
+xsu2 su1 su1 su2 vdda sg13_hv_pmos w=1u l=10u
+xsu3 su2 su2 vdda vdda sg13_hv_pmos w=1u l=10u
 * OUTPUT SINKS, cascoded at mn1 density
 xmo1 so1 vn vss vss sg13_hv_nmos w=80u l=1u ng=8
 xmoc1 ib_ota vnc so1 vss sg13_hv_nmos w=80u l=1u ng=8

@@ -1,75 +1,88 @@
-Design review of the plan
-=========================
+Design review
+=============
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it (headroom, range, stability and start-up at the worst corner, the logic's
 sequences, the budgets) and reported only faults they could show. Nothing was simulated in the
-review itself. The plan was then fixed; the table gives each failing case, its severity, the fix
-and the run that covers it. The state of each item in the built design is kept in the project's
-review table (docs/review.md).
+review itself. The plan was then fixed. The first cut built on transistors was then reviewed in the same way
+(third round). This is the project's one review table: each finding's failing case, severity, fix,
+the run that covers it and its state in the built design. "CI" is `signoff run
+signoff/mitrimbuffer.toml` as .ci/run makes it; figures are from the schematic unless an entry says
+extracted; the README's results table gives the figures of the last CI run.
 
 First round
 -----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 30 22
+   :widths: 5 30 7 25 15 18
 
    * - No.
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - State
    * - R1
      - The mirror fixes M14's current at 15 uA; the 20 uA ADC load cuts M13 off and rails n1 and n2.
      - high
      - M14 carries load plus a 5 uA floor at slow (33 uA at tt); weak-inversion constant-gm bias.
      - gain bench (M13 current), buffer and pm rows
+     - See T3: M14's current now rests on matched ratios; gain with M13's current at every corner (CI).
    * - R2
      - 10 nF charges in 1.2 ms, not 300 us, so a DONE counted for 300 us rises early.
      - high
      - Larger sink-to-tail ratio; DONE waits 1.5 times the slow corner's measured charge-and-settle.
      - startup bench (charge time), t_ready row
+     - Met where run: t_charge_us and t_ready at every corner (CI).
    * - R3
      - M11's gate sits at M8's source, so VSG(M11) = VSD(M10) is below threshold: stage 2 has no pull-up.
      - high
      - M7-M8 gates from a VDDA-referred replica stack of M11 over M8.
      - gain bench (M11 current)
+     - Met: M11's current printed by the gain bench at every corner (CI).
    * - R4
      - Claimed that iq would include the ADC load. Not accepted: the load comes out of M13's share.
      - low
      - iq is VDDA's current after DONE with the load in place, nothing subtracted.
      - iq row
+     - Met: iq row, whole buffer with the load in place (CI); its spread over seeds is T3.
    * - R5
      - An ideal 20 uA sink drags the parked output to the junction clamp at -0.6 V.
      - medium
      - The ADC is 60 kOhm to ground in every loaded bench.
      - startup bench (VOUT minimum while parked)
+     - Met: vout_min_parked_mv 0 mV at tt, slow and fast (startup bench, CI).
    * - R6
      - A slow supply ramp calibrates a starved input stage; a wrong MSB is never recovered.
      - high
      - por waits for an input-stage replica with its tail saturated, plus 50 us.
      - vos_cal and t_ready at 100 us and 1 ms ramps
+     - Met where run: vos_cal and t_ready at 100 us and 1 ms ramps (CI).
    * - R7
      - por ignores VCORE; a late core rail lets DONE rise at once with any code.
      - high
      - por watches VCORE; the down shifter holds its output low without VCORE; reset released synchronously.
      - make vcore-late, make vcore-dip
+     - make vcore-late and make vcore-dip: see the recorded runs below; por's VCORE window is T4.
    * - R8
      - The trim step is PTAT and leaves its window at fast.
      - medium
      - DAC unit current a fixed fraction of the tail, 0.17 mV at tt.
      - trim_step row at every corner, trim bench's smallest step
+     - Met: trim_step at every corner; the temperature drift of a code is S1.
    * - R9
      - A dominant pole at n1 would need a Cc of about 6 nF at 10 nF.
      - high
      - ASMIHF design equation: the feedforward path drives the load, f_u ~ k gm1/(4 pi CL).
      - pm row at 1 nF and 10 nF, loop bench's f_u
+     - pm row at 1 nF and 10 nF at every corner (CI); loop bench prints f_u.
    * - R10
      - 8 clocks a decision leave the last bits 0.2-0.4 mV wrong.
      - medium
      - 32 clocks a decision.
      - vos_cal at slow with seeds; make half-wait
+     - vos_cal at slow with seeds (CI); make half-wait: 16 clocks a decision still trim to 0.027 mV at slow.
 
 Second round
 ------------
@@ -78,13 +91,14 @@ Three further cases were found by reading the plan and the specification. Each h
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 30 22
+   :widths: 5 30 7 25 15 18
 
    * - No.
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - State
    * - S1
      - The trim is a fixed fraction of the tail current over gm1, so a fixed code is worth a voltage
        proportional to absolute temperature. A 3 mV pair offset trimmed at 27 C reads 3.58 mV of trim
@@ -93,7 +107,8 @@ Three further cases were found by reading the plan and the specification. Each h
      - high
      - Derive the DAC unit current from a temperature-stable voltage over rppd (VIN over a resistor
        matched to the bias resistor), so the trim is constant in millivolts.
-     - not built yet: a bench holding the 27 C code at -20 C and 85 C
+     - trim_tempco row: tempco bench, the 27 C code held at -20 C and 85 C, 5 seeds a corner
+     - Built: the DAC unit from VIN over rppd; row trim_tempco (CI).
    * - S2
      - With binary weights the 63-64 step has sqrt(127) times the unit sigma. Offsets centre on code
        64, so the likeliest code sits on the widest step, and no row runs the trim with mismatch.
@@ -102,6 +117,7 @@ Three further cases were found by reading the plan and the specification. Each h
        7 % of a step) with the step itself held at 0.18 mV at tt; the trim bench runs with ten
        mismatch seeds at each corner, and its largest step is held to 0.25 mV.
      - trim_step_seeds row (the project's own)
+     - Met: trim_step_seeds, 10 seeds a corner (CI).
    * - S3
      - A user stops CLK after DONE as allowed. A later supply dip re-asserts por, which parks the
        output, but the search needs clocks: the output stays parked and the reference decays to 0 V.
@@ -109,3 +125,85 @@ Three further cases were found by reading the plan and the specification. Each h
      - The port contract states that CLK must run whenever DONE is low; por_n clears DONE
        asynchronously, so a clock gated by DONE restarts by itself.
      - make clock-gated (CLK gated by DONE, VCORE lost for 20 us, recovery required): recovered
+     - Fixed: make clock-gated recovered (DONE fell at 1.3005 ms without a clock, rose again at 2.0835 ms, 0.061 mV).
+
+Third round: the first cut
+--------------------------
+
+The landed whole buffer was reviewed by reading its netlists and benches and by short runs of
+single benches (one corner each). Each finding names the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 15 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - T1
+     - Transients stop with "timestep too small": the step bench at slow at 79.7 us, the whole
+       buffer at tt in mismatch samples (100 us ramp at 386.5 us, 1 ms ramp at 848.5 us).
+     - high
+     - trtol=1 for every transient. The stall named "vin" was the matrix going to NaN (ngspice names
+       the first node of its list); it was traced block by block to the bias block's start-up
+       pull-up, ten 0.3u/10u PMOS in deep triode, now three diode-connected 1u/10u PMOS (design notes).
+     - step at slow; startup and cal with their seeds (t_ready, vos_cal); cmpoff with its seeds
+     - STATE_T1
+   * - T2
+     - The small-signal benches find no operating point at slow (tt nodesets).
+     - high
+     - The operating point is taken from a power-up transient of the bench itself (one include,
+       benches/op_guard.inc), with the guard on VOUT kept.
+     - gain, loop, noise, psrr at slow
+     - STATE_T2
+   * - T3
+     - M14's quiescent current is k = 60 times a small difference of currents: iq spans 33-81 uA over
+       the cal bench's seeds, and at slow M13 cuts off at the low end.
+     - high
+     - STATE_T3_FIX
+     - own rows iq_seeds (10 seeds, tt) and m13_floor (10 seeds, slow), bench iqrun
+     - STATE_T3
+   * - T4
+     - por releases the logic at VCORE = 0.78-0.97 V, under the 1.08 V the logic is rated for.
+     - medium
+     - STATE_T4_FIX
+     - own row por_vcore (bench porvcore, every corner); make vcore-window
+     - STATE_T4
+   * - T5
+     - The slew row read a 17 us boost (M14 at 205 uA while Cm's charge leaves trimn).
+     - medium
+     - The step bench prints the sustained rate (60-90 % of a 0.8 V step, the slower edge) as
+       step.slew_vus and the boost apart (slew_boost_vus); ota.spice's header corrected.
+     - slew row (stretch), step bench
+     - STATE_T5
+   * - T6
+     - cmpoff swept a 104 dB open stage in DC with 10 uV steps; its operating point failed in samples.
+     - medium
+     - The gain to n2 is taken by .ac at the parked operating point, held near vref_cal by a
+       bench-side servo whose effect the ratio of node voltages leaves out.
+     - cmp_referred row (2 seeds a corner)
+     - STATE_T6
+   * - T7
+     - make startup ran five whole-buffer runs for 11 minutes; CI took 46 minutes.
+     - medium
+     - make startup is one run at tt; the whole-buffer benches stop CLK after DONE as the port
+       contract allows, and their breakpoints stop with the clock.
+     - .ci/run's time on a clean clone
+     - STATE_T7
+   * - T8
+     - Two review tables, and the run-mode lines and the operating-point guard copied into benches.
+     - low
+     - This table is the one table; benches/run_mode.inc and benches/op_guard.inc are included.
+     - this file; the benches
+     - Fixed.
+
+Recorded runs
+-------------
+
+The make targets below are too long for CI. Each writes its result to sweeps/ with the command that
+made it.
+
+RECORDED_RUNS

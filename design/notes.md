@@ -119,6 +119,24 @@ Cause: the stall above, at the comparator's regeneration.
 Fix (bench side): 20 ns steps at most, and a ramp of 50 decisions instead of 200 (4 mV a decision is
 still far under a microvolt at the OTA's input).
 
+**The stalls at "vin": the bias block's start-up pull-up (design review T1).**
+Symptom: the whole buffer at tt, mismatch sample 1, stopped at 386.507 us, a few ns into the cal_n
+edge ("timestep too small, trouble with node vin"); the comparator bench's operating point failed in
+its samples with "trouble with node vinp", even with VIN driven from 1 Ohm and with 2 pF on it.
+Cause: when ngspice's matrix goes to NaN it names the first node of its list, which is vin (or vinp)
+in every bench, so the name said nothing. A copy of the kit's model cards with impact ionization off
+(swimpact = 0, kept outside the project, used for this diagnosis and for no figure) was given to one
+block at a time: with it on the bias block alone, then on its ten-device pull-up alone (xsu1-xsu10),
+then on xsu6-xsu10, the comparator bench's operating point converged; with it on inmux or on the
+comparator the whole buffer still stopped at 386.507 us, and with it on the pull-up alone it ran past.
+The pull-up was ten 0.3u/10u PMOS in series with their gates at vss, each in deep triode at
+VSG = VDDA with 0.3 V across it, where the model's impact-ionization term fails Newton's iteration.
+Fix: the pull-up is three diode-connected 1u/10u PMOS, which stands on its own: its current is least
+while the core runs (25 nA at tt, 112 nA at fast, 17 pA at slow, against 0.1 uA before, all far under
+mx's 1 uA), no device sits in deep triode or under 1 um of width, and at zero bias any current above
+mx's leakage still lifts x and starts the core. (The diagnosis decks are not kept: they need the altered model cards. The buffer's
+figures after the change are in the README, from CI.)
+
 **The calibration ran to code 0: VOUT 11 mV from VIN at tt.**
 Symptom: startup bench, err_mv 11.3; n2 sat at 0 V through all seven decisions while vref_cal was at
 1.3-1.7 V, so every bit was cleared.
