@@ -11,12 +11,53 @@ xpd2 d2 d2 d1 d1 sg13_hv_pmos w=1u l=10u
 xnd d2 vnb vss vss sg13_hv_nmos w=1u l=10u
 xns va_b d2 vss vss sg13_hv_nmos w=2u l=2u
 xpl1 va_b ib vdda vdda sg13_hv_pmos w=0.5u l=10u
-* VCORE GOOD: long NMOS gate on vcore against 25 nA, no load on vcore
-xnv1 vc_b vcore nv vss sg13_hv_nmos w=0.3u l=10u
+* VIN COPY: two-stage follower, gates only on vin
+xa1t at vnb vss vss sg13_hv_nmos w=1u l=10u
+xa1p am vo at vss sg13_hv_nmos w=4u l=10u
+xa1n ao vin at vss sg13_hv_nmos w=4u l=10u
+xa1m am am vdda vdda sg13_hv_pmos w=4u l=10u
+xa1k ao am vdda vdda sg13_hv_pmos w=4u l=10u
+* output device at the mirror's current density, so ao rests at am
+xa1o vo ao vdda vdda sg13_hv_pmos w=10u l=2u
+xa1c vo ao cap_cmim w=26u l=26u
+* DIVIDER: 16/19 of vin, 19 equal units, 8 MOhm, 0.15 uA
+* bottom two units shorted once good (vc_g): re-asserts at 14/17 of vin, 22 mV lower
+xrt1 vo dv1 vss rppd w=0.5u l=810u
+xrt2 dv1 dv2 vss rppd w=0.5u l=810u
+xrt3 dv2 tap vss rppd w=0.5u l=810u
+xrb1 tap db1 vss rppd w=0.5u l=810u
+xrb2 db1 db2 vss rppd w=0.5u l=810u
+xrb3 db2 db3 vss rppd w=0.5u l=810u
+xrb4 db3 db4 vss rppd w=0.5u l=810u
+xrb5 db4 db5 vss rppd w=0.5u l=810u
+xrb6 db5 db6 vss rppd w=0.5u l=810u
+xrb7 db6 db7 vss rppd w=0.5u l=810u
+xrb8 db7 db8 vss rppd w=0.5u l=810u
+xrb9 db8 db9 vss rppd w=0.5u l=810u
+xrb10 db9 db10 vss rppd w=0.5u l=810u
+xrb11 db10 db11 vss rppd w=0.5u l=810u
+xrb12 db11 db12 vss rppd w=0.5u l=810u
+xrb13 db12 db13 vss rppd w=0.5u l=810u
+xrb14 db13 db14 vss rppd w=0.5u l=810u
+xrb15 db14 db15 vss rppd w=0.5u l=810u
+xrb16 db15 vss vss rppd w=0.5u l=810u
+xhy db14 vc_g vss vss sg13_hv_nmos w=1u l=0.5u
+* VCORE GOOD: vcore against the tap, gates only; c1 high when good
+xc2t ct ib vdda vdda sg13_hv_pmos w=0.5u l=10u
+xc2v cm vcore ct ct sg13_hv_pmos w=4u l=10u
+xc2r c1 tap ct ct sg13_hv_pmos w=4u l=10u
+xc2m cm cm vss vss sg13_hv_nmos w=4u l=10u
+xc2k c1 cm vss vss sg13_hv_nmos w=4u l=10u
+* floor: the long NMOS pair on vcore (about 0.8 V at tt) stays in series under the sense, because
+* the ratio alone reads good with vin absent
+xnvr vc_b c1 nr vss sg13_hv_nmos w=1u l=2u
+xnv1 nr vcore nv vss sg13_hv_nmos w=0.3u l=10u
 xnv2 nv vcore vss vss sg13_hv_nmos w=0.3u l=10u
 xpl2 vc_b ib vdda vdda sg13_hv_pmos w=0.5u l=10u
+xhg1p vc_g vc_b vdda vdda sg13_hv_pmos w=0.5u l=0.5u
+xhg1n vc_g vc_b vss vss sg13_hv_nmos w=0.5u l=0.5u
 * HEADROOM: replica of the OTA input device on vin with its tail
-* 4 um wide throughout: the 17 % margin between tail and sink must hold over mismatch (4 sigma)
+* 4 um wide (sink 3.3 um): the 17 % margin between tail and sink holds about 3 sigma of mismatch
 * tail starved below VSD ~0.2 V: replica current under the 0.8x sink
 xpt1 vgt vgt pt vdda sg13_hv_pmos w=4u l=10u
 xpt2 pt vgt vdda vdda sg13_hv_pmos w=4u l=10u
@@ -26,8 +67,9 @@ xmt1 vs vgt mt vdda sg13_hv_pmos w=4u l=10u
 xmt2 mt vgt vdda vdda sg13_hv_pmos w=4u l=10u
 * replica input device, OTA M1's current density, own well
 xmr dr vin vs vs sg13_hv_pmos w=4u l=4u
-* sink 0.83 of the tail's saturated current
-xnr dr vnb vss vss sg13_hv_nmos w=4u l=10u
+* sink 0.83 of the tail's saturated current: 3.3 um against the tail's 4 um
+* At 4 um the sink equalled the tail, and mismatch alone kept por in reset (3 of 20 seeds at tt).
+xnr dr vnb vss vss sg13_hv_nmos w=3.3u l=10u
 xnh hr_b dr vss vss sg13_hv_nmos w=0.3u l=10u
 xpl3 hr_b ib vdda vdda sg13_hv_pmos w=0.5u l=10u
 * TIMER: 25 nA into ct (2.6 pF), 50 us to the sense threshold
@@ -77,6 +119,17 @@ cw_vnb vnb vss 5f
 cw_d1 d1 vss 5f
 cw_d2 d2 vss 5f
 cw_nv nv vss 5f
+cw_nr nr vss 5f
+cw_at at vss 5f
+cw_am am vss 5f
+cw_ao ao vss 5f
+cw_vo vo vss 10f
+cw_tap tap vss 10f
+cw_db14 db14 vss 5f
+cw_ct ct vss 5f
+cw_cm cm vss 5f
+cw_c1 c1 vss 5f
+cw_vc_g vc_g vss 5f
 cw_vgt vgt vss 5f
 cw_pt pt vss 5f
 cw_vs vs vss 5f

@@ -46,6 +46,25 @@ Cause: 0.3 um wide PMOS in the 2:1 tail mirror (narrow-width threshold). Fix: ev
 Cause: a cascode on the comparison device starved it in the leakage state. Fix: no cascode there,
 and bias_ok also waits for the start-up node to drain, which only a real core current does.
 
+**por released the logic at VCORE = 0.78-0.97 V (design review T4).**
+Cause: VCORE-good was a long NMOS gate on VCORE against 25 nA, a threshold that moves with corner
+and temperature. Fix: VCORE against 16/19 of VIN: a two-stage follower reads VIN through gates only
+and drives a 19-unit rppd divider (8 MOhm, 0.15 uA); a PMOS pair compares VCORE with the tap; once
+good, a switch shorts two units, so por re-asserts 22 mV lower. The old gate stays in series as a floor,
+since the ratio alone reads good with VIN absent. porvcore bench: release at 1.019 V (tt), 1.022 V (slow),
+1.017 V (fast), 2.6 mV sigma over 20 seeds at tt (signoff sim signoff/mitrimbuffer.toml porvcore, schematic).
+Cost: por draws 1.07 uA at fast against its 1 uA budget, and the divider is about 0.015 mm^2 of rppd.
+
+**por never released in 3 of 20 mismatch seeds at tt.**
+Cause: the headroom detector's sink xnr was 4 um wide, equal to the tail, not the 0.83 of it that its
+comment gave, so mismatch decided. Fix: 3.3 um; 20 of 20 seeds release. The headroom check now passes at
+a VDDA about 0.1 V lower (1.99 / 2.08 / 1.90 V at tt / slow / fast, VDDA ramped to 3.6 V in 2 ms), still
+under the VDDA-good check at tt and slow.
+
+**The porvcore bench stopped at 12.35 ms with the cal line toggled at 20 kHz** (timestep too small,
+"trouble at vin", the NaN of the T1 note). The bench holds the line steady, so its shifter switches only at
+release and re-assertion; the shifter's level passing is read at the release.
+
 ## Trim DAC
 
 **128 codes took 20 minutes a corner, and the whole buffer's operating point stalled.**
