@@ -9,10 +9,12 @@ vcc vcore 0 {vcore}
 * inn is fed through 1 kOhm, about the input switch's on-resistance.
 vsrc vsrc 0 1.2
 rsrc vsrc vinp 10k
-* Bench-side servo: it sets inn's DC so that n2 rests near vref_cal, where the comparator decides (the
-* parked state of the calibration's last decision): inn = vinp + 0.1 (vref_cal - n2). With the stage's
-* 1e5 that holds n2 within 10 mV for each mV of offset. The gain below is the ratio of the nodes'
-* own AC voltages, so the servo, which sets only the operating point, does not enter it.
+* Bench-side servo: inn = vinp + 0.1 (vref_cal - n2) at DC puts n2 near vref_cal, where the comparator
+* decides (the parked state of the calibration's last decision). The gain is the ratio of the nodes'
+* own AC voltages, so the servo, which sets the operating point, does not enter it. Where the servo
+* leaves n2 off vref_cal, the stage is nearer a limit and its gain lower, so the referred offset
+* printed is larger than at the decision point. The servo is switched off for the transient, where a
+* loop round the open stage rings; the comparator under test there has inputs of its own.
 eservo s vsrc vref_cal n2 0.1
 vdiff vinn_s s dc 0 ac 1
 rinn vinn_s vinn 1k
@@ -63,20 +65,21 @@ xdn vcore 0 q qc leveldn
 cqc qc 0 5f
 
 .control
-* GAIN TO N2, PARKED
-* Small-signal gain from the OTA's input to n2 at the parked operating point, at 0.1 Hz (below
-* every pole of the parked stage; the servo has no pole of its own, and the ratio of the nodes' voltages
-* leaves it out). The operating point's n2 - vref_cal is printed
-* to show the servo held it.
+* PARKED OPERATING POINT, held by the servo
 op
 let n2err = (v(n2) - v(vref_cal))*1e3
 echo "n2_minus_vref_mv = $&n2err"
+
+* GAIN TO N2, PARKED
+* Small-signal gain from the OTA's input to n2 at that operating point, at 0.1 Hz (below every pole
+* of the parked stage).
 ac lin 1 0.1 0.1
 let g_x = abs((v(n2) - v(vref_cal))/(v(vinp) - v(vinn)))
 let gdb = db(g_x)
 echo "gain_n2_db = $&gdb"
 
 * COMPARATOR OFFSET
+alter eservo gain = 0
 * 20 ns steps at most, as in the trim bench (see the design notes)
 tran 0.2u 100u 0 20n
 * The ramp's source value is read, not the comparator's pin, which carries the kickback.

@@ -94,14 +94,18 @@ SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the project's s
 last line that `signoff run` prints is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
 means that everything that failed is on the list in signoff/pending.
 
-    make startup     # the main job: the whole buffer powers up and calibrates with its logic, tt, 10 nF
-    make test        # the project's own tests: the SAR's self-check and the Python measurement's tests
+    make startup     # the main job: one run of the whole buffer powering up and calibrating with its
+                     # logic, tt, 10 nF; it prints its figures and how long it took
+    make layout      # the OTA core's layout (build/layout/ota.gds) and the project's own rule checks
+    make test        # the project's own tests: the SAR's self-check and the rule script's tests
     make signoff     # signoff run signoff/mitrimbuffer.toml: every row at every corner
     .ci/run          # what CI runs: build, tests, sign-off of each configuration, the pending list
                      # (46 minutes on 8 cores from a clean clone, 2026-12-25; it ends SIGNOFF OPEN)
 
-Longer recorded runs, not in CI, whose results are kept in sweeps/*.txt and docs/review.md:
-`make vcore-late`, `make vcore-dip`, `make clock-gated`, `make half-wait`.
+Longer recorded runs, not in CI, whose results are kept in sweeps/*.txt and quoted in the review
+table: `make vcore-late`, `make vcore-dip`, `make vcore-window`, `make clock-gated`, `make
+half-wait`, and `make crossings` (each block's shortest bench at four crossed corners,
+sweeps/crossings.txt).
 
 ## Files
 
@@ -109,11 +113,11 @@ Longer recorded runs, not in CI, whose results are kept in sweeps/*.txt and docs
 |---|---|
 | circuits/ | one block a file (bias, por, ota, trimdac, comparator, inmux, levelup, leveldn); mitrimbuffer_analog.spice, the analog level with its control ports; mitrimbuffer.spice, the whole buffer with its logic through d_cosim |
 | rtl/ | sar_cal.sv, the calibration sequence; cal_logic.sv, its wrapper for d_cosim |
-| benches/ | one ngspice deck a locked bench: loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup |
+| benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), the OTA's own (otaloop) and the project's (iqrun, porvcore, tempco); run_mode.inc and op_guard.inc, included by the small-signal benches |
+| layout/ | ota.py, the OTA core drawn from the kit's PCells with klayout.db; ota_png.py, the plot in doc/ |
 | sweeps/ | the recorded runs named above |
-| signoff/ | the configuration, the equal copy of the locked limits, the pending list |
-| tests/ | the SAR's self-check, the Python tests, planted faults (tests/faults) |
-| scripts/ | nodeset.py, which turns a converged operating point into .nodeset lines for the benches |
+| signoff/ | the configurations (mitrimbuffer.toml, the whole buffer; ota.toml, the drawn OTA core), the equal copies of the locked limits, the pending list |
+| tests/ | the SAR's self-check, the rule script's tests, planted faults (tests/faults) |
+| scripts/ | rulecheck.py, the project's own measurement of two of the kit's rules (LU.b, wide-metal spacing) |
 | design/notes.md | each design failure met: symptom, cause, fix |
-| docs/review.md | the state of each finding of the design review |
-| doc/design_review.rst | the findings of the design review of the plan |
+| doc/design_review.rst | the review table: every finding of every review round, its fix, run and state |
