@@ -13,7 +13,7 @@ xbias vdda 0 ib_ota_m ib_dac ib_por bias_ok bias
 vam ib_ota ib_ota_m 0
 xpor vdda vcore 0 bias_ok vin ib_por por por_n por
 xota vdda 0 vin vout out trimp trimn park parkb n2 vref_cal ib_ota ota
-xdac vdda 0 ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
+xdac vdda 0 vin ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
 resr vout vc 0.05
 cl vc 0 1n
 radc vout 0 60k

@@ -13,7 +13,7 @@ rsrc vsrc vin 10k
 * loaded by their wires. The load plays no part in a DC offset; 1 nF settles sooner.
 xbias vdda 0 ib_ota ib_dac ib_por bias_ok bias
 xota vdda 0 vin inn vout trimp trimn park parkb n2 vref_cal ib_ota ota
-xdac vdda 0 ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
+xdac vdda 0 vin ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
 xmux vdda 0 vin vout inn cal calb inmux
 cw_n2 n2 0 15f
 cw_vref vref_cal 0 15f

@@ -1,12 +1,28 @@
 * OPERATING POINT BY POWER-UP
-* Every analysis that follows starts from the state that the buffer reaches 1 ms after its sources
-* are applied (100 ns steps, no gmin or source stepping): por's 50 us timer runs out, the follower
-* charges its load and settles. Plain gmin and source stepping fail at slow, and ngspice's default
-* 10 us fallback stops with por still asserted and the output parked.
+* The supplies and VIN's source ramp from 0 V in 20 us and the buffer runs for 1 ms: por's 50 us
+* timer runs out, the follower charges its load and settles. Every net of the analog level then
+* gets a nodeset at its last value (benches/op_nodes.inc, typed out by scripts/op_nodes.py), and
+* the operating point is solved from there with the sources back at their DC values (reset also
+* restores the bench's own .save lines). Without the
+* nodesets the solution is not found at tt and fast (gmin, source stepping and the transient
+* fallback all stall), and at slow it drops por back into reset, whose timer latch has two DC
+* states; a transient operating point with the sources switched on at once stalls at tt and fast.
 * The guard then checks that the follower holds VOUT within 10 mV of VIN; the bench prints a
 * failing value instead of a figure of a wrong state when op1.opbad is set.
 .control
-optran 0 0 0 100n 1m 0
+let vdd_dc = @vdd[dc]
+let vcc_dc = @vcc[dc]
+let vsrc_dc = @vsrc[dc]
+alter @vdd[pwl] = [ 0 0 20u $&vdd_dc ]
+alter @vcc[pwl] = [ 0 0 20u $&vcc_dc ]
+alter @vsrc[pwl] = [ 0 0 20u $&vsrc_dc ]
+save all
+tran 1u 1m 0 100n
+.endc
+.include "$ROOT/benches/op_nodes.inc"
+.control
+delete all
+reset
 op
 let opbad = 0
 if abs(v(vout)-v(vin)) > 10m

@@ -7,8 +7,9 @@ step: 0.2 V input steps through the source, follower, 10 nF; sustained slew on a
 * 0.4 V at 2.1 ms and rises back at 2.6 ms (the slew steps), all with 1 us edges.
 vdd vdda 0 {vdd}
 vcc vcore 0 {vcore}
-vsrc vsrc 0 pwl(0 1.2 100u 1.2 101u 1.0 1.1m 1.0 1.101m 1.2 2.1m 1.2 2.101m 0.4 2.6m 0.4 2.601m 1.2)
-rsrc vsrc vin 10k
+vsrc vsrc 0 dc 1.2
+vstep vstep vsrc pwl(0 0 100u 0 101u -0.2 1.1m -0.2 1.101m 0 2.1m 0 2.101m -0.8 2.6m -0.8 2.601m 0)
+rsrc vstep vin 10k
 
 * FOLLOWER
 xdut vdda vcore 0 vin vout vout t6 t5 t4 t3 t2 t1 t0 cal_n park_n cmp_ck cmp por_n mitrimbuffer_analog

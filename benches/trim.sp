@@ -3,6 +3,8 @@ trim: offset of the follower at each of the 128 codes, DC
 * SUPPLIES AND INPUT
 * The supplies ramp up in 20 us and code 0 is held until {tlead}: at slow the operating point of
 * this loop is not found by gmin or source stepping, and the transient one left codes 0-7 unsettled.
+* At slow the follower takes about 250 us from power-up to settle at code 0 (the trim DAC starts
+* with VIN, and stage 2 then climbs on Cm): a lead of 150 us read steps of 0.9 mV at codes 0-10.
 vdd vdda 0 pwl(0 0 20u {vdd})
 vsrc vsrc 0 pwl(0 0 20u 1.2)
 rsrc vsrc vin 10k
@@ -13,7 +15,7 @@ rsrc vsrc vin 10k
 * loaded by their wires alone.
 xbias vdda 0 ib_ota ib_dac ib_por bias_ok bias
 xota vdda 0 vin inn vout trimp trimn park parkb n2 vref_cal ib_ota ota
-xdac vdda 0 ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
+xdac vdda 0 vin ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
 xmux vdda 0 vin vout inn cal calb inmux
 cw_n2 n2 0 15f
 cw_vref vref_cal 0 15f
@@ -26,7 +28,7 @@ radc vout 0 60k
 * shifters' outputs sit at the rails): bit k is a pulse of period 2^(k+1) tcode with 100 ns edges.
 * A DC sweep over the codes needs gmin stepping at every point in this 120 dB loop and stalls at
 * some, so the follower settles on its 1 nF instead (about 0.6 us a time constant).
-.param tcode=10u tedge=100n tlead=150u
+.param tcode=10u tedge=100n tlead=350u
 vb0 b0 0 pulse(0 {vdd} {tlead+1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
 vbb0 bb0 0 pulse({vdd} 0 {tlead+1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
 vb1 b1 0 pulse(0 {vdd} {tlead+2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
@@ -59,7 +61,7 @@ linearize v(vout) v(vin)
 let vos = vector(128)
 let c = 0
 while c < 128
-  let k = floor((150u + (c + 0.95)*10u)/0.2u)
+  let k = floor((350u + (c + 0.95)*10u)/0.2u)
   let vos[c] = (v(vout)[k] - v(vin)[k])*1e3
   let c = c + 1
 end

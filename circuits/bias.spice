@@ -38,8 +38,9 @@ xsu3 su2 su2 vdda vdda sg13_hv_pmos w=1u l=10u
 * OUTPUT SINKS, cascoded at mn1 density
 xmo1 so1 vn vss vss sg13_hv_nmos w=80u l=1u ng=8
 xmoc1 ib_ota vnc so1 vss sg13_hv_nmos w=80u l=1u ng=8
-xmo2 so2 vn vss vss sg13_hv_nmos w=40u l=1u ng=4
-xmoc2 ib_dac vnc so2 vss sg13_hv_nmos w=40u l=1u ng=4
+* ib_dac: 0.1 uA, the tail of the trim DAC's V-to-I amplifier (the DAC's unit now comes from VIN).
+* A fifth of mn1, no cascode: that tail sits at 0.45-0.7 V, below where a cascode would saturate.
+xmo2 ib_dac vn vss vss sg13_hv_nmos w=8u l=1u ng=1
 xmo3 so3 vn vss vss sg13_hv_nmos w=20u l=1u ng=2
 xmoc3 ib_por vnc so3 vss sg13_hv_nmos w=20u l=1u ng=2
 * BIAS_OK: mp3 (I) against mn3 (3 units, R3 = R1)
@@ -66,7 +67,6 @@ cw_sb sb vss 5f
 cw_vr vr vss 5f
 cw_x x vss 5f
 cw_so1 so1 vss 5f
-cw_so2 so2 vss 5f
 cw_so3 so3 vss 5f
 cw_p3 p3 vss 5f
 cw_vd3 vd3 vss 5f

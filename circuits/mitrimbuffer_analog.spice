@@ -23,7 +23,7 @@ xup_ck vdda vcore vss cmp_ck ck ckb por levelup
 
 * AMPLIFIER, TRIM AND INPUT SWITCH
 xota vdda vss vin inn vout trimp trimn park parkb n2 vref_cal ib_ota ota
-xdac vdda vss ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
+xdac vdda vss vin ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
 xmux vdda vss vin fb inn cal calb inmux
 
 * OFFSET SIGN

@@ -81,6 +81,18 @@ Cause: the follower's loop gain of about 120 dB with the DAC's high-impedance no
 Fix: the trim bench steps the codes in time, as a binary counter of pulse sources, 10 us a code on
 1 nF, and reads the offset at the end of each slot: 13 s a run.
 
+**A code found at 27 C was worth 19 % more at 85 C (design review S1).**
+Cause: the unit was a fixed fraction of the bias current, and the pair is in weak inversion, so a
+code was worth volts in proportion to kT/q.
+Fix: the unit is VIN over rppd: a five-transistor amplifier (its gate on VIN only) holds VIN across
+Rdac, 24 strips like R1's (0.5u/206u, 2.57 MOhm), and 104 reference units share its 0.47 uA. Since the
+tail is n UT ln8 / R1, a code is worth about VIN R1 / (Rdac Nref) volts, flat over temperature and
+resistor corner. The DAC's own sinks (two of 64 units from the same reference) take its common mode
+back. tempco bench at tt: the 27 C code (64) holds 0.034 mV at -20 C and 0.040 mV at 85 C; trim step
+0.164 mV at tt (signoff sim signoff/mitrimbuffer.toml tempco / trim --corner tt, schematic). The
+trim bench now leads by 350 us: at slow the follower takes about 250 us from power-up to settle at
+code 0, and a 150 us lead read steps of 0.9 mV at codes 0-10.
+
 **Largest step 0.26-0.27 mV, over the 0.25 mV limit.**
 Symptom: trim bench, 71 reference units: 0.267 mV at tt; 88 units: 0.214 mV at tt, 0.262 mV at fast.
 Cause: the step is a fixed fraction of the tail current over gm1, and gm1 is in weak inversion, so the
@@ -173,7 +185,14 @@ at 2.5 V. The circuit itself works at slow: the whole start-up there settles to 
 Fix so far: gain, loop, noise and psrr check that VOUT is within 10 mV of VIN after the operating
 point and print a failing value otherwise. Open: nodesets that follow the corner's supply.
 
-**The whole buffer's supply current varies from 33 to 81 uA over mismatch samples (48 uA nominal).**
+**The whole buffer's supply current varies from 33 to 81 uA over mismatch samples (48 uA nominal)
+(design review T3).**
 Cause: M14 carries k = 60 times the folding branch current, which is the small difference
-Is - It/2 - Idac/2 (about 0.56 uA) of larger sink and tail currents from separate mirrors.
-Fix: none in the first cut; listed (iq_mismatch).
+Is - It/2 - Idac/2 (about 0.56 uA) of larger sink and tail currents from separate mirrors of small
+units (1u/2u mirror units, a 1 um sink reference), and the DAC's common mode entered it.
+Fix: the branch current is a ratio of unit counts from one reference: one PMOS unit (12u/8u) sets the
+tail (six units) and the sink reference (one unit), one NMOS unit (2u/20u) the sinks (seven units a
+side, two-high stacks) from a two-unit reference, so I10 = (7/2 - 6/2) Iref = 0.5 uA; the trim DAC
+takes its own common mode back (its own sinks), and k is 70. iqrun bench at tt: 51.4 uA in all, M14
+35.6 uA, M13 15.6 uA (signoff sim signoff/mitrimbuffer.toml iqrun --corner tt, schematic); the rows
+iq_seeds and m13_floor hold it over seeds (CI).
