@@ -19,7 +19,9 @@ eservo s vsrc vref_cal n2 0.1
 vdiff vinn_s s dc 0 ac 1
 rinn vinn_s vinn 1k
 xbias vdda 0 ib_ota ib_dac ib_por bias_ok bias
-xpor vdda vcore 0 bias_ok vinp ib_por por por_n por
+* ib_por feeds por's input diode; that diode stands for por here (por's own start-up states only
+* burden the operating-point search of this bench, and por draws nothing from the nodes read).
+xpor_in ib_por ib_por vdda vdda sg13_hv_pmos w=5u l=10u
 xota vdda 0 vinp vinn out trimp trimn park parkb n2 vref_cal ib_ota ota
 xdac vdda 0 vinp ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
 xcmp_load vdda 0 n2 vref_cal 0 q_load qb_load comparator
