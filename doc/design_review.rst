@@ -151,48 +151,48 @@ single benches (one corner each). Each finding names the run that showed it.
        the first node of its list); it was traced block by block to the bias block's start-up
        pull-up, ten 0.3u/10u PMOS in deep triode, now three diode-connected 1u/10u PMOS (design notes).
      - step at slow; startup and cal with their seeds (t_ready, vos_cal); cmpoff with its seeds
-     - STATE_T1
+     - Whole buffer at tt with its seeds ran through after the pull-up change (100 us ramp, both seeds, err 0.13-0.14 mV; 1 ms ramp, both seeds, t_ready 0.855-0.862 ms; signoff sim ... startup --corner tt --samples 2). A second stall site (trim DAC, by the same block-by-block diagnosis, 1 ms ramp at 785.5 us) went with the present DAC and por. The comparator bench still stops at a decision: cmp_referred pending (tool).
    * - T2
      - The small-signal benches find no operating point at slow (tt nodesets).
      - high
      - The operating point is taken from a power-up transient of the bench itself (one include,
        benches/op_guard.inc), with the guard on VOUT kept.
      - gain, loop, noise, psrr at slow
-     - STATE_T2
+     - gain at slow 124.3 dB, pm at slow 67.2 / 73.4 deg (signoff sim, slow, schematic); every corner in CI.
    * - T3
      - M14's quiescent current is k = 60 times a small difference of currents: iq spans 33-81 uA over
        the cal bench's seeds, and at slow M13 cuts off at the low end.
      - high
-     - STATE_T3_FIX
+     - The folding branch current is a ratio of unit counts from one reference (I10 = (7/2 - 6/2) Iref), the trim DAC takes its own common mode back, k = 70.
      - own rows iq_seeds (10 seeds, tt) and m13_floor (10 seeds, slow), bench iqrun
-     - STATE_T3
+     - iqrun at tt: 51.4 uA, M13 15.6 uA (signoff sim iqrun --corner tt --samples 0); the seeded rows in CI.
    * - T4
      - por releases the logic at VCORE = 0.78-0.97 V, under the 1.08 V the logic is rated for.
      - medium
-     - STATE_T4_FIX
+     - VCORE compared with 16/19 of VIN (follower on VIN through gates, rppd divider, 22 mV hysteresis).
      - own row por_vcore (bench porvcore, every corner); make vcore-window
-     - STATE_T4
+     - Met: release at 1.019 / 1.022 / 1.017 V (tt / slow / fast), 2.6 mV sigma over 20 seeds at tt; make vcore-window at tt with the first-cut blocks: DONE at 1.2035 ms after VCORE left 0.9 V, 0.061 mV (not rerun on the present blocks, pending).
    * - T5
      - The slew row read a 17 us boost (M14 at 205 uA while Cm's charge leaves trimn).
      - medium
      - The step bench prints the sustained rate (60-90 % of a 0.8 V step, the slower edge) as
        step.slew_vus and the boost apart (slew_boost_vus); ota.spice's header corrected.
      - slew row (stretch), step bench
-     - STATE_T5
+     - Fixed: sustained 5.6 / 4.1 / 7.8 mV/us (tt / slow / fast, from ota.spice's header, step bench); the stretch row stays unmet and printed.
    * - T6
      - cmpoff swept a 104 dB open stage in DC with 10 uV steps; its operating point failed in samples.
      - medium
      - The gain to n2 is taken by .ac at the parked operating point, held near vref_cal by a
        bench-side servo whose effect the ratio of node voltages leaves out.
      - cmp_referred row (2 seeds a corner)
-     - STATE_T6
+     - Built; the comparator's transient stops at a decision in some runs (NaN): cmp_referred pending (tool), three attempts in the design notes.
    * - T7
      - make startup ran five whole-buffer runs for 11 minutes; CI took 46 minutes.
      - medium
      - make startup is one run at tt; the whole-buffer benches stop CLK after DONE as the port
        contract allows, and their breakpoints stop with the clock.
      - .ci/run's time on a clean clone
-     - STATE_T7
+     - make startup: one run at tt, 0.80 ms to ready, 0.037 mV. CI time: see the README (the run of 2026-12-25 shared the machine with other simulations).
    * - T8
      - Two review tables, and the run-mode lines and the operating-point guard copied into benches.
      - low
@@ -206,4 +206,28 @@ Recorded runs
 The make targets below are too long for CI. Each writes its result to sweeps/ with the command that
 made it.
 
-RECORDED_RUNS
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - target
+     - corner
+     - result (the files sweeps/NAME.txt)
+   * - make vcore-late
+     - slow
+     - first cut: stopped at 691.5 us ("timestep too small"); no figure; not rerun
+   * - make vcore-dip
+     - tt
+     - first cut: stopped at 1.6335 ms (d_cosim "time reversal"); no figure; not rerun
+   * - make vcore-window
+     - tt
+     - first cut's bias, OTA and DAC with the present por: DONE at 1.2035 ms, 0.061 mV; not rerun
+   * - make clock-gated
+     - tt
+     - first cut: DONE fell at 1.3005 ms, rose again at 2.0835 ms; 0.061 mV
+   * - make half-wait
+     - slow
+     - first cut: 16 clocks a decision: 0.027 mV, iq 37.5 uA
+   * - make crossings
+     - four crossed corners
+     - written; not run to the end (pending)

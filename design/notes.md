@@ -168,6 +168,20 @@ mx's 1 uA), no device sits in deep triode or under 1 um of width, and at zero bi
 mx's leakage still lifts x and starts the core. (The diagnosis decks are not kept: they need the altered model cards. The buffer's
 figures after the change are in the README, from CI.)
 
+**The comparator bench's gain to n2 (design review T6): three attempts.**
+Symptom: the DC sweep of the parked 104 dB stage in 10 uV steps failed its operating point in samples.
+Attempt 1: .ac at an operating point held by a bench-side servo through 1 GOhm and 1 kF (open above
+1e-12 Hz). The plain operating point failed with the servo's loop round the open stage, and the
+power-up transient kept the 1 kF at 0 V, so inn sat at 0 V. Attempt 2: the servo as a direct gain of
+0.1 (inn = vinp + 0.1 (vref_cal - n2)), the gain as the ratio of the nodes' own AC voltages, which the
+servo does not enter. It ran at tt (134.5 dB) and at slow (58-65 dB with n2 held 0.3-1 V off vref_cal,
+so the stage nearer a limit and the referred offset larger than at the decision point: 6.9 and 9.7 uV),
+but the loop rang through the comparator's transient, 15 minutes a run at slow. Attempt 3: the servo
+switched off for the transient (the comparator under test has its own inputs), and por's input diode
+standing for por, whose start-up states stalled the operating point ("trouble with xpor.va_b"): the
+operating point is found, and the transient stops at a decision at tt (42.0 us, NaN; kept as
+tests/cases/cmpoff_stall). The row stays pending with its tool reason.
+
 **The calibration ran to code 0: VOUT 11 mV from VIN at tt.**
 Symptom: startup bench, err_mv 11.3; n2 sat at 0 V through all seven decisions while vref_cal was at
 1.3-1.7 V, so every bit was cleared.
