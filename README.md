@@ -36,39 +36,32 @@ stops its comparator clock. Devices: sg13_hv MOS, cap_cmim and rppd; logic: stoc
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) with the kit's models, made by
-`signoff run signoff/mitrimbuffer.toml` on 2026-12-25 (the run CI makes); "-" is a run that gave
-no figure, for the reason in signoff/pending. Corners: tt 3.3 V 27 C; slow ss 2.5 V -20 C;
-fast ff 3.6 V 85 C.
+All figures are from the schematic with the kit's models: the OTA core is drawn only for the first
+cut's sizes (layout/README.md), so no figure here is from an extracted layout. Corners: tt 3.3 V 27 C;
+slow ss 2.5 V -20 C; fast ff 3.6 V 85 C. The present blocks were put together on 2026-12-25, and the
+CI run on a clean clone of that commit (`.ci/run`, `signoff run signoff/mitrimbuffer.toml`) had not
+finished when these lines were written; the figures below name their runs: "CI" is that run's
+finished items, "sim" a single `signoff sim signoff/mitrimbuffer.toml BENCH --corner C` run of the
+same blocks (nominal devices unless seeds are named). A blank is a figure not yet read from a run of
+the present blocks.
 
-| row | figure | limit | tt | slow | fast | state |
+| row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
-| buffer_tt | startup.err_mv, 10 nF, whole buffer with its logic | <= 1 mV | 0.061 | | | met |
-| buffer | startup.err_mv | <= 1 mV | 0.061 | 0.027 | 0.085 | met |
-| t_ready | startup.t_ready_ms, 2 seeds x 100 us and 1 ms ramps | <= 1.2 ms | 0.68-0.75 (2 of 4 ran) | 0.71-0.93 | 0.60-0.73 | pending (tool) |
-| vos_cal | cal.vos_abs_mv, 1 nF, same runs | <= 0.5 mV | 0.034 (2 of 4 ran) | 0.032-0.091 | 0.007-0.289 | pending (tool) |
-| iq | cal.iq_ua | <= 60 uA | 48.2 | | | met |
-| pm | loop.pm_deg, 1 nF / 10 nF | >= 50 deg | 70.8 / 66.0 | - | 69.7 / 62.3 | pending (slow) |
-| t_settle | step.t_settle_us, 10 nF | <= 800 us | 96.8 | - | 68.6 | pending (tool) |
-| gain | gain.adc_db, 60 kOhm load | >= 95 dB | 123.3 | - | 114.9 | pending (slow) |
-| noise | noise.vn_uvrms, 1 Hz-1 kHz, 10 nF | <= 10 uVrms | 7.63 | - | 8.36 | pending (slow) |
-| cmp_referred | cmpoff.vos_in_uv, 2 seeds (1 of 2 ran at tt and slow) | <= 50 uV | 0.12 | 0.13 | 0.11-0.14 | pending (tool) |
-| trim_step | trim.step_max_mv | <= 0.25 mV | 0.181 | 0.176 | 0.221 | met |
-| trim_step_seeds | trim.step_max_mv, 10 seeds a corner (own row) | <= 0.25 mV | 0.242 | 0.207 | 0.236 | met |
-| trim_range | trim.range_mv (stretch) | | 11.09 | 9.26 | 13.58 | printed |
-| vos_raw | mismatch.vos_mv, sigma of 30 seeds (stretch) | | 0.85 | | | printed |
-| trim_cover | trim_range / vos_raw (goal) | >= 4 | 13.0 | | | met |
-| bias_start | biasup.t_bias_us, 1 us and 1 ms ramps | <= 100 us | 0 (1 ms) | 0.41 (1 us) | 0.57 / 0 | pending (tool) |
-| psrr | psrr.psrr50_db (stretch) | >= 60 dB | 88.1 | - | 84.0 | printed |
-| slew | step.slew_vus (stretch) | >= 0.01 V/us | 0.0100 | - | 0.0111 | printed |
+| buffer_tt, buffer | startup.err_mv, 10 nF, whole buffer with its logic | <= 1 mV | 0.037 | | 0.052 | CI |
+| t_ready | startup.t_ready_ms (nominal here; the row runs 2 seeds x 100 us and 1 ms ramps) | <= 1.2 ms | 0.80 | | 0.77 | CI |
+| pm | loop.pm_deg, 1 nF / 10 nF | >= 50 deg | 66.5 / 68.8 | 67.2 / 73.4 | 65.6 / 65.8 | CI |
+| gain | gain.adc_db, 60 kOhm load | >= 95 dB | | 124.3 | | sim |
+| iq_seeds | iqrun.iq_ua (nominal here; the row runs 10 seeds) | <= 60 uA | 51.4 | | | sim |
+| trim_step | trim.step_max_mv | <= 0.25 mV | 0.164 | | | sim |
+| trim_tempco | tempco.vos_max_mv, 27 C code held at -20 C and 85 C | <= 0.5 mV | 0.040 | | | sim |
+| por_vcore | porvcore.vcore_release_v | 0.95-1.07 V | 1.019 | 1.022 | 1.017 | sim, before the OTA and DAC of this commit (the bench holds neither) |
+| cmp_referred | cmpoff.vos_in_uv | <= 50 uV | | | | pending (tool): the comparator's transient stops at a decision |
 | model_settle, logic_bench, logic_reset_x, flow_* | | | | | | not built |
 
-Recorded runs (sweeps/*.txt): with CLK gated by DONE and VCORE lost for 20 us after DONE, the
-buffer recalibrates by itself (`make clock-gated`, tt); with 16 clocks a decision instead of 32 it
-still trims to 0.027 mV at slow (`make half-wait`). `make vcore-late` and `make vcore-dip` stopped in
-the simulator before a figure. "tool" marks ngspice stopping with "timestep too small" (or d_cosim's
-"time reversal"), traced to the kit's PSP impact-ionization term in the design notes; "slow" marks
-small-signal benches whose operating point ngspice does not find at slow.
+Rows not in the table (vos_cal, t_settle, noise, psrr, slew, bias_start, vos_raw, trim_range,
+trim_step_seeds, m13_floor) have no figure from the present blocks yet: their runs are part of the
+unfinished CI run. The last finished CI run (first cut, 46 minutes) and single runs of this
+session's intermediate steps are in the review table and the design notes.
 
 ## Port contract
 
@@ -100,7 +93,8 @@ means that everything that failed is on the list in signoff/pending.
     make test        # the project's own tests: the SAR's self-check and the rule script's tests
     make signoff     # signoff run signoff/mitrimbuffer.toml: every row at every corner
     .ci/run          # what CI runs: build, tests, sign-off of each configuration, the pending list
-                     # (46 minutes on 8 cores from a clean clone, 2026-12-25; it ends SIGNOFF OPEN)
+                     # (the first cut's run took 46 minutes on 8 cores; the run of the present
+                     # blocks took longer than the 25 minutes aimed at, see the review table, T7)
 
 Longer recorded runs, not in CI, whose results are kept in sweeps/*.txt and quoted in the review
 table: `make vcore-late`, `make vcore-dip`, `make vcore-window`, `make clock-gated`, `make

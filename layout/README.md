@@ -25,3 +25,15 @@ deg at tt (1 nF / 10 nF), 69.9 / 71.9 at slow, 67.6 / 62.3 at fast; the layout f
 LU.b worst 11.71 um from a tie (limit 20 um); wide-metal spaces M2 0.300 um (rule 0.24), M3 0.430
 (0.24), M5 0.770 (0.6). signoff judged ota_pm as a schematic figure, since the bench's other blocks
 are not drawn. None of this holds for the present OTA until it is redrawn.
+
+Design failures met while drawing (symptom, cause, fix):
+- Cm as one 100u x 100u MIM fails MIM.g (5625 um^2 at most a MIM): two 43.1u x 116u halves in
+  parallel, still 15 pF (a change the schematic needs when the drawing is wired).
+- pSD.b: 68 gaps of 0.24 um between mirror islands 0.6 um apart: one pSD over each PMOS row.
+- M2.d: 13 one-pin Metal2 tracks under 0.144 um^2: every track at least 0.8 um long.
+- TM1.b: the cmim PCell insets its top plate only 0.13 um, leaving 1.46 um between the halves: one
+  TopMetal1 plate across both.
+- 36,860 um^2 with the capacitors beside the devices: capacitors over the transistors, 17,345 um^2.
+- The follower bench copied from loop.sp found no operating point (first step, "trouble at vin",
+  NaN) on schematic and extracted alike: otaloop runs a power-up transient, then solves the
+  operating point from its settled node voltages (.nodeset), then Tian's loop gain.
