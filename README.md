@@ -89,8 +89,7 @@ means that everything that failed is on the list in signoff/pending.
 
     make startup     # the main job: one run of the whole buffer powering up and calibrating with its
                      # logic, tt, 10 nF; it prints its figures and how long it took
-    make layout      # the OTA core's layout (build/layout/ota.gds) and the project's own rule checks
-    make test        # the project's own tests: the SAR's self-check and the rule script's tests
+    make test        # the project's own tests: the SAR's self-check and scripts/op_nodes.py's tests
     make signoff     # signoff run signoff/mitrimbuffer.toml: every row at every corner
     .ci/run          # what CI runs: build, tests, sign-off of each configuration, the pending list
                      # (the first cut's run took 46 minutes on 8 cores; the run of the present
@@ -107,11 +106,11 @@ sweeps/crossings.txt).
 |---|---|
 | circuits/ | one block a file (bias, por, ota, trimdac, comparator, inmux, levelup, leveldn); mitrimbuffer_analog.spice, the analog level with its control ports; mitrimbuffer.spice, the whole buffer with its logic through d_cosim |
 | rtl/ | sar_cal.sv, the calibration sequence; cal_logic.sv, its wrapper for d_cosim |
-| benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), the OTA's own (otaloop) and the project's (iqrun, porvcore, tempco); run_mode.inc and op_guard.inc, included by the small-signal benches |
-| layout/ | ota.py, the OTA core drawn from the kit's PCells with klayout.db; ota_png.py, the plot in doc/ |
+| benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), and the project's (iqrun, porvcore, tempco); run_mode.inc, op_guard.inc and op_nodes.inc (written by scripts/op_nodes.py), included by the small-signal benches |
+| layout/ | the OTA core drawn for the first cut's sizes, with its rule script, bench, configuration and layout fault, not yet wired (layout/README.md) |
 | sweeps/ | the recorded runs named above |
-| signoff/ | the configurations (mitrimbuffer.toml, the whole buffer; ota.toml, the drawn OTA core), the equal copies of the locked limits, the pending list |
-| tests/ | the SAR's self-check, the rule script's tests, planted faults (tests/faults) |
-| scripts/ | rulecheck.py, the project's own measurement of two of the kit's rules (LU.b, wide-metal spacing) |
+| signoff/ | the configuration (mitrimbuffer.toml), the equal copies of the locked limits (the OTA's too), the pending list |
+| tests/ | the SAR's self-check, op_nodes.py's tests, planted faults (tests/faults), kept simulator cases (tests/cases) |
+| scripts/ | op_nodes.py, which writes benches/op_nodes.inc from circuits/ |
 | design/notes.md | each design failure met: symptom, cause, fix |
 | doc/design_review.rst | the review table: every finding of every review round, its fix, run and state |
