@@ -192,7 +192,7 @@ single benches (one corner each). Each finding names the run that showed it.
      - make startup is one run at tt; the whole-buffer benches stop CLK after DONE as the port
        contract allows, and their breakpoints stop with the clock.
      - .ci/run's time on a clean clone
-     - make startup: one run at tt, 0.80 ms to ready, 0.037 mV. CI time: see the README (the run of 2026-12-25 shared the machine with other simulations).
+     - make startup: one run at tt, 0.80 ms to ready, 0.037 mV. CI time unmet: the clean-clone run of the present blocks (2026-12-25, with other simulations on the machine) had finished only the nominal start-ups at tt and fast and the loop rows after 20 minutes (pending, ci_time).
    * - T8
      - Two review tables, and the run-mode lines and the operating-point guard copied into benches.
      - low
