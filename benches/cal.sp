@@ -25,8 +25,8 @@ agate [clk_free ~done_d] clk clk_and
 * STEP CONTROL (bench only, drives nothing but its 1 kOhm)
 * Breakpoints 20 ns before each clock edge keep the analog step that reaches an edge short. d_cosim
 * cannot take back a logic step, and a rejected analog step just after an edge ends the run with
-* "time reversal"; with these breakpoints none was seen at tt. The pulse rises 20 ns before each rising
-* edge and falls 20 ns before each falling one, so it adds no other breakpoints. It stops 1.2 ms after
+* "time reversal"; with these breakpoints none was seen at tt. The pulse rises 20 ns before one clock
+* edge and falls 20 ns before the next, so it adds no other breakpoints. It stops 1.2 ms after
 * the supply's ramp, the limit of t_ready: a run whose clock is still needed then fails its row anyway.
 vbp bp 0 pulse(0 1 0.48u 1n 1n 0.498u 1u {floor((tramp+1.2m)/1u+0.5)})
 rbp bp 0 1k
