@@ -209,4 +209,19 @@ tail (six units) and the sink reference (one unit), one NMOS unit (2u/20u) the s
 side, two-high stacks) from a two-unit reference, so I10 = (7/2 - 6/2) Iref = 0.5 uA; the trim DAC
 takes its own common mode back (its own sinks), and k is 70. iqrun bench at tt: 51.4 uA in all, M14
 35.6 uA, M13 15.6 uA (signoff sim signoff/mitrimbuffer.toml iqrun --corner tt, schematic); the rows
-iq_seeds and m13_floor hold it over seeds (CI).
+iq_seeds and m13_floor hold it over seeds (CI). After the ratios, the largest error left was the
+bias block's own current (sigma 6.5 % over 24 seeds at tt, mostly mn1), which scales every OTA
+current: the bias core and output devices are now four times larger (mn1 160 um^2, mp1-mp2 5u/10u),
+which brings it to 3.3 % with the same nominal currents. With that bias, in a working copy before the
+present trim DAC and por were merged: iqrun 47.7-54.8 uA over seeds 1-10 at tt, M13 at least 4.74 uA
+over seeds 1-10 at slow; pm 66.5/68.8, 67.2/73.3, 65.6/65.8 deg; gain 120.9, 140.5, 113.7 dB; noise
+6.72, 6.20, 7.41 uVrms; t_settle 92.7, 149.8, 64.5 us (tt, slow, fast; signoff sim, schematic).
+
+**Small-signal operating point: optran stalled at tt and fast, and a plain op put por back in reset.**
+Symptom: the power-up transient op (optran) stopped at tt and fast ("trouble at vin", NaN); a plain op
+after a power-up transient dropped por back into reset at slow (its timer latch has two DC states), or
+failed with seeds. Fix: a ramped 1 ms power-up, then a nodeset on every net of the analog level from its
+last point (benches/op_nodes.inc, written by scripts/op_nodes.py, whose test fails while the list is
+stale), reset, and the operating point solved from there. iqrun and the noise and loop benches at slow
+also stopped in their power-up transients (89.4 us, 99.8 us, at vin) until 20 ns and 100 ns maximum
+steps.
