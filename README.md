@@ -38,12 +38,13 @@ stops its comparator clock. Devices: sg13_hv MOS, cap_cmim and rppd; logic: stoc
 
 All figures are from the schematic with the kit's models: the OTA core is drawn only for the first
 cut's sizes (layout/README.md), so no figure here is from an extracted layout. Corners: tt 3.3 V 27 C;
-slow ss 2.5 V -20 C; fast ff 3.6 V 85 C. The present blocks were put together on 2026-12-25, and the
-CI run on a clean clone of that commit (`.ci/run`, `signoff run signoff/mitrimbuffer.toml`) had not
-finished when these lines were written; the figures below name their runs: "CI" is that run's
-finished items, "sim" a single `signoff sim signoff/mitrimbuffer.toml BENCH --corner C` run of the
-same blocks (nominal devices unless seeds are named). A blank is a figure not yet read from a run of
-the present blocks.
+slow ss 2.5 V -20 C; fast ff 3.6 V 85 C. The present blocks were put together on 2026-12-25. "CI" is the
+finished items of the CI run on a clean clone of commit 89debe9 (`.ci/run`, `signoff run
+signoff/mitrimbuffer.toml`), which had not finished when these lines were written; the bias block's
+core and output devices were made four times larger after that commit (same nominal currents, half
+the mismatch), so those figures are of the smaller bias. "sim" is a single `signoff sim
+signoff/mitrimbuffer.toml BENCH --corner C` run (nominal devices unless seeds are named); "sim, 4x
+bias" is one of the present commit. A blank is a figure not yet read from a run of the present blocks.
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
@@ -51,7 +52,10 @@ the present blocks.
 | t_ready | startup.t_ready_ms (nominal here; the row runs 2 seeds x 100 us and 1 ms ramps) | <= 1.2 ms | 0.80 | | 0.77 | CI |
 | pm | loop.pm_deg, 1 nF / 10 nF | >= 50 deg | 66.5 / 68.8 | 67.2 / 73.4 | 65.6 / 65.8 | CI |
 | gain | gain.adc_db, 60 kOhm load | >= 95 dB | | 124.3 | | sim |
-| iq_seeds | iqrun.iq_ua (nominal here; the row runs 10 seeds) | <= 60 uA | 51.4 | | | sim |
+| vos_cal | cal.vos_abs_mv, 1 nF, seeds 1-2, 100 us and 1 ms ramps | <= 0.5 mV | 0.022-0.062 | 0.028 (1 of 4 read) | 0.015-0.103 (100 us) | CI |
+| iq | cal.iq_ua; seeds 1-2 at tt for the spread | <= 60 uA | 47.0, 58.9 (seeds) | | | CI |
+| iq_seeds | iqrun.iq_ua (nominal here; the row runs 10 seeds) | <= 60 uA | 51.3 | | | sim, 4x bias |
+| bias_start | biasup.t_bias_us, 1 us / 1 ms ramps | <= 100 us | | 1.92 / 0 | | sim, 4x bias |
 | trim_step | trim.step_max_mv | <= 0.25 mV | 0.164 | | | sim |
 | trim_tempco | tempco.vos_max_mv, 27 C code held at -20 C and 85 C | <= 0.5 mV | 0.040 | | | sim |
 | por_vcore | porvcore.vcore_release_v | 0.95-1.07 V | 1.019 | 1.022 | 1.017 | sim, before the OTA and DAC of this commit (the bench holds neither) |
