@@ -165,7 +165,7 @@ single benches (one corner each). Each finding names the run that showed it.
      - high
      - The folding branch current is a ratio of unit counts from one reference (I10 = (7/2 - 6/2) Iref), the trim DAC takes its own common mode back, k = 70.
      - own rows iq_seeds (10 seeds, tt) and m13_floor (10 seeds, slow), bench iqrun
-     - iqrun at tt: 51.3 uA, M13 15.5 uA with the bias core four times larger (signoff sim iqrun --corner tt --samples 0). Before that enlargement, the CI run's cal seeds at tt read 47.0 and 58.9 uA (limit 60), and a working copy's iqrun over seeds 1-10 read 47.7-54.8 uA at tt with the larger bias; the seeded rows on the present commit are not yet run in CI.
+     - iqrun at tt: 51.3 uA, M13 15.5 uA with the bias core four times larger (signoff sim iqrun --corner tt --samples 0). Before that enlargement, the CI run's cal seeds at tt read 47.0 and 58.9 uA (limit 60), and a working copy's iqrun over seeds 1-10 read 47.7-54.8 uA at tt with the larger bias; on the present commit iqrun over seeds 1-10 at tt reads 47.9-59.6 uA (signoff sim iqrun --corner tt --samples 10): met, with 0.4 uA to spare at seed 2; m13_floor at slow not yet run on the present commit.
    * - T4
      - por releases the logic at VCORE = 0.78-0.97 V, under the 1.08 V the logic is rated for.
      - medium

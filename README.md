@@ -54,7 +54,7 @@ bias" is one of the present commit. A blank is a figure not yet read from a run 
 | gain | gain.adc_db, 60 kOhm load | >= 95 dB | | 124.3 | | sim |
 | vos_cal | cal.vos_abs_mv, 1 nF, seeds 1-2, 100 us and 1 ms ramps | <= 0.5 mV | 0.022-0.062 | 0.028 (1 of 4 read) | 0.015-0.103 (100 us) | CI |
 | iq | cal.iq_ua; seeds 1-2 at tt for the spread | <= 60 uA | 47.0, 58.9 (seeds) | | | CI |
-| iq_seeds | iqrun.iq_ua (nominal here; the row runs 10 seeds) | <= 60 uA | 51.3 | | | sim, 4x bias |
+| iq_seeds | iqrun.iq_ua, seeds 1-10 (nominal 51.3) | <= 60 uA | 47.9-59.6 | | | sim, 4x bias |
 | bias_start | biasup.t_bias_us, 1 us / 1 ms ramps | <= 100 us | | 1.92 / 0 | | sim, 4x bias |
 | trim_step | trim.step_max_mv | <= 0.25 mV | 0.164 | | | sim |
 | trim_tempco | tempco.vos_max_mv, 27 C code held at -20 C and 85 C | <= 0.5 mV | 0.040 | | | sim |
