@@ -11,25 +11,7 @@ vcc vcore 0 pwl(0 0 {tramp} {vcore})
 vsrc vsrc 0 pwl(0 0 {tramp/2} 1.2)
 rsrc vsrc vin 10k
 
-* CLOCK
-* 1 MHz in the event domain, into the logic. The port contract lets the user stop CLK once DONE is
-* high; the bench does, with CLK gated by DONE, so that nothing switches after DONE (as in use) and
-* the run after DONE is quick. por clears DONE without a clock, so a recalibration would restart it.
-vclk_f clk_f 0 0.5
-aclk clk_f clk_free clk_1mhz
-.model clk_1mhz d_osc(cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
-adone [done] [done_d] done_in
-.model done_in adc_bridge(in_low=0.45 in_high=0.65 rise_delay=1n fall_delay=1n)
-agate [clk_free ~done_d] clk clk_and
-.model clk_and d_and(rise_delay=1n fall_delay=1n)
-* STEP CONTROL (bench only, drives nothing but its 1 kOhm)
-* Breakpoints 20 ns before each clock edge keep the analog step that reaches an edge short. d_cosim
-* cannot take back a logic step, and a rejected analog step just after an edge ends the run with
-* "time reversal"; with these breakpoints none was seen at tt. The pulse rises 20 ns before one clock
-* edge and falls 20 ns before the next, so it adds no other breakpoints. It stops 1.2 ms after
-* the supply's ramp, the limit of t_ready: a run whose clock is still needed then fails its row anyway.
-vbp bp 0 pulse(0 1 0.48u 1n 1n 0.498u 1u {floor((tramp+1.2m)/1u+0.5)})
-rbp bp 0 1k
+.include "$ROOT/benches/clock.inc"
 
 * BUFFER AND LOAD
 xdut vdda vcore 0 vin vout clk done mitrimbuffer
@@ -42,9 +24,17 @@ cdone done 0 10f
 vstop tstop 0 {tramp+1.4m}
 rstop tstop 0 1meg
 .save v(tstop) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
-.tran 0.5u {tramp+1.4m}
+* Steps of up to 2 us once the clock has stopped; until then the clock's breakpoints set them.
+.tran 0.5u {tramp+1.4m} 0 2u
 .control
+* At DONE the clock stops (clock.inc): its breakpoints go, and the run goes on to the end.
+stop when v(done) > 0.6
 run
+if v(done)[length(time)-1] > 0.6 & time[length(time)-1] < 0.999*v(tstop)[0]
+  delete all
+  alter @vbp[pwl] = [ 0 0 1 0 ]
+  resume
+end
 let tfin = v(tstop)[0]
 let aborted = 0
 if time[length(time)-1] < 0.999*tfin

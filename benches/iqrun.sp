@@ -57,8 +57,8 @@ vstop tstop 0 400u
 rstop tstop 0 1meg
 .save v(tstop) v(vout) v(vin) i(vdd)
 .save @n.xota.xm13.nsg13_hv_nmos[ids] @n.xota.xm14.nsg13_hv_pmos[ids]
-* 20 ns steps at most, as in the trim and mismatch benches (the kit's PSP stall, design notes)
-.tran 1u 400u 0 20n
+* Steps of at most 1 us (the print step); see the trim bench
+.tran 1u 400u
 .control
 run
 let n = length(time)

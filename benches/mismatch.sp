@@ -45,8 +45,8 @@ vparkb parkb 0 pwl(0 0 20u {vdd})
 vstop tstop 0 300u
 rstop tstop 0 1meg
 .save v(tstop) v(vout) v(vin)
-* 20 ns steps at most, as in the trim bench (see the design notes)
-.tran 0.5u 300u 0 20n
+* Steps of at most 0.5 us (the print step); see the trim bench
+.tran 0.5u 300u
 .control
 run
 let n = length(time)

@@ -1,6 +1,8 @@
 * OPERATING POINT BY POWER-UP
-* The supplies and VIN's source ramp from 0 V in 20 us and the buffer runs for 1 ms: por's 50 us
-* timer runs out, the follower charges its load and settles. Every net of the analog level then
+* The supplies and VIN's source ramp from 0 V in 20 us and the buffer runs for 600 us: por's 50 us
+* timer runs out, the follower charges 10 nF at its slow corner's 4 mV/us and settles (the step
+* bench's 150 us at slow). Steps of at most 100 ns: with 1 us steps the slow loop run stalled at
+* 124 us (trouble at vin). Every net of the analog level then
 * gets a nodeset at its last value (benches/op_nodes.inc, typed out by scripts/op_nodes.py), and
 * the operating point is solved from there with the sources back at their DC values (reset also
 * restores the bench's own .save lines). Without the
@@ -17,7 +19,7 @@ alter @vdd[pwl] = [ 0 0 20u $&vdd_dc ]
 alter @vcc[pwl] = [ 0 0 20u $&vcc_dc ]
 alter @vsrc[pwl] = [ 0 0 20u $&vsrc_dc ]
 save all
-tran 1u 1m 0 100n
+tran 1u 600u 0 100n
 .endc
 .include "$ROOT/benches/op_nodes.inc"
 .control

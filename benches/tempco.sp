@@ -43,8 +43,8 @@ vpark park 0 0
 vparkb parkb 0 pwl(0 0 20u {vdd})
 
 .save v(vout) v(vin) v(vdda)
-* 20 ns steps at most, as in the trim bench (see the design notes)
-.tran 0.2u {tlead+128*tcode} 0 20n
+* Steps of at most 0.2 us, as in the trim bench (see there)
+.tran 0.2u {tlead+128*tcode}
 .control
 * SEARCH AT 27 C
 * The offset at the end of each code's slot, on the run's 0.2 us grid (tlead 350 us, tcode 10 us).
@@ -123,7 +123,7 @@ alter @vbb6[pulse] = [ 0 $&lx 0 20u 20u 1 2 ]
 * Each from power-up, as the buffer would meet that temperature, settled for 400 us (the search
 * run's lead shows the follower settled by 250 us at slow); the mean of the last 20 us.
 option temp=-20
-tran 0.5u 400u 0 20n
+tran 0.5u 400u
 if time[length(time)-1] < 0.999*400u
   set ok = 0
 end
@@ -132,7 +132,7 @@ meas tran vcold avg err from=380u to=400u
 let vcold = vcold*1e3
 set vcold = "$&vcold"
 option temp=85
-tran 0.5u 400u 0 20n
+tran 0.5u 400u
 if time[length(time)-1] < 0.999*400u
   set ok = 0
 end

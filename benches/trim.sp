@@ -50,9 +50,10 @@ vparkb parkb 0 {vdd}
 
 
 .save v(vout) v(vin)
-* 20 ns steps at most: with longer ones ngspice stalled (timestep too small, trouble at vin)
-* at an arbitrary point of the settling at tt and slow, and in some mismatch samples.
-.tran 0.2u {tlead+128*tcode} 0 20n
+* Steps of at most 0.2 us (the print step). A 20 ns limit was needed while the bias start-up
+* stalled ngspice; since that pull-up was mended it only cost time. With 1 us steps the run stalled
+* at 540 us (trouble at vin, tt and slow; design notes).
+.tran 0.2u {tlead+128*tcode}
 .control
 run
 * OFFSET AT THE END OF EACH CODE'S SLOT

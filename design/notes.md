@@ -225,3 +225,27 @@ last point (benches/op_nodes.inc, written by scripts/op_nodes.py, whose test fai
 stale), reset, and the operating point solved from there. iqrun and the noise and loop benches at slow
 also stopped in their power-up transients (89.4 us, 99.8 us, at vin) until 20 ns and 100 ns maximum
 steps.
+
+**CI took 82 minutes on 8 cores (design review T7): where the time went, and what was cut.**
+Symptom: the clean-clone CI of the present blocks passed in 4949 s. Per run (one core each, CI of
+89debe9 under load): whole-buffer start-up and calibration 8-30 min, the loop and small-signal runs
+2-15 min, trim 3-4 min each of 31.
+Cause, read from the time points of one start-up at tt with a 1 ms ramp (75,549 points, 321 s): 30
+points a microsecond from start to end. The step-control source had two 1 ns edges a period, one
+before each clock edge; each edge is a pair of breakpoints 1 ns apart, after which ngspice restarts
+at a tenth of the gap (0.1 ns) and doubles back up, 17 points a pair. It went on after DONE, where
+the clock is stopped, until 1.2 ms after the ramp. The short benches (trim, tempco, mismatch, iqrun)
+took steps of 20 ns at most, kept from before the bias pull-up was mended (T1), and the small-signal
+benches' power-up ran 1 ms in 100 ns steps.
+Fix: (1) one breakpoint pair a period, before the rising edge only, where the logic's outputs move
+(benches/clock.inc, shared by startup and cal); (2) at DONE the bench stops, takes the breakpoint
+source away and resumes with steps up to 2 us (the figures at tt, 1 ms ramp, are the same to the last
+digit: err 0.0371911 mV, t_ready 0.860967 ms; 33,026 points, 174 s); (3) steps of the print step
+in trim, tempco, mismatch and iqrun (trim at slow 209 s to 49 s, the same figures; 10 seeds at slow
+ran); (4) the small-signal power-up 600 us instead of 1 ms (step at slow: t_settle 150.5 us as with
+1 ms). Tried and dropped: a breakpoint 20 ns before the edge without the 1 ns pair (a trapezoid
+pulse, or no analog source with an event-domain oscillator instead): the step reaching the edge grew
+to 20-900 ns and the start-up stopped at tt at the first calibration edges (1.0065 ms, timestep too
+small; 1.1675 ms, time reversal). Steps of 1 us in trim and tempco stopped at 540 us (trouble at vin);
+in the small-signal power-up the loop run at slow stopped at 124 us. The step bench at 1 us steps
+saved 20 % only and was left as it was.
