@@ -221,7 +221,7 @@ made it.
      - first cut: stopped at 1.6335 ms (d_cosim "time reversal"); no figure; not rerun
    * - make vcore-window
      - tt
-     - first cut's bias, OTA and DAC with the present por: DONE at 1.2035 ms, 0.061 mV; not rerun
+     - present blocks (e2cc82e): VCORE held at 0.9 V for 300 us, por held and DONE low throughout (0.03 uV, 0.07 uV); por released at VCORE = 1.183 V on the way up, DONE at 1.2035 ms, 0.037 mV
    * - make clock-gated
      - tt
      - first cut: DONE fell at 1.3005 ms, rose again at 2.0835 ms; 0.061 mV
@@ -229,5 +229,5 @@ made it.
      - slow
      - first cut: 16 clocks a decision: 0.027 mV, iq 37.5 uA
    * - make crossings
-     - four crossed corners
-     - written; not run to the end (pending)
+     - slow_cold, fast_hot_low, ss_passives_bcs, ff_passives_wcs
+     - present blocks (e2cc82e), nominal devices, every bench ran at every crossing: bias_start 1.7-2.1 us, por release 1.017-1.020 V, gain 123.3-136.5 dB, pm 65.9-70.7 deg (1 nF and 10 nF), trim step 0.161-0.171 mV, cmp_referred 0.04-1.5 uV (the servo left n2 off vref_cal at the slow crossings: gain to n2 26 and 58 dB, so these read high), iq 43.6-60.0 uA (the iq row is set at tt; fast_hot_low reads 59.98 uA)
