@@ -66,8 +66,11 @@ if time[n-1] > 0.999*v(tstop)[0]
   meas tran vo avg v(vout) from=380u to=400u
   meas tran vi avg v(vin) from=380u to=400u
   meas tran iq avg i(vdd) from=380u to=400u
-  meas tran i13 avg @n.xota.xm13.nsg13_hv_nmos[ids] from=380u to=400u
-  meas tran i14 avg @n.xota.xm14.nsg13_hv_pmos[ids] from=380u to=400u
+* M13's and M14's drain currents as vectors first: on the drawn OTA each is a sum over its fingers
+  let i13_t = @n.xota.xm13.nsg13_hv_nmos[ids]
+  let i14_t = @n.xota.xm14.nsg13_hv_pmos[ids]
+  meas tran i13 avg i13_t from=380u to=400u
+  meas tran i14 avg i14_t from=380u to=400u
 * The whole VDDA current, nothing subtracted: the ADC's 20 uA comes out of M13's share.
   let iq_ua = -iq*1e6
   let i13_ua = abs(i13)*1e6

@@ -19,6 +19,8 @@
 * mirror-gate pole: gm9 / (2 pi (Cgs9 + Cgs10 + Cgs14 + Cgs14r + Cw)) = 3.6 uS / (2 pi 0.48 pF)
 *   = 1.2 MHz, four times the 1 nF crossover
 * m11 bias: vsg11 = vsd10 = vsg(m11r); vsd7 = vsg9 - vsg11 = 0.23 V against vdsat 0.13 V
+* LAYOUT: drawn by layout/ota.py (build/layout/ota.gds); the sign-off simulates its extraction,
+*   which replaces the estimated wire loads this schematic carried (no ideal element in it: LVS)
 .subckt ota vdda vss inp inn out trimp trimn park parkb n2 vref_cal ibias
 
 * BIAS FROM IBIAS
@@ -58,7 +60,9 @@ xcc out trimp cap_cmim w=26u l=26u                            ; outer miller pat
 * STAGE 2
 xm11 n2 x8 vdda vdda sg13_hv_pmos w=20u l=1u ng=2             ; weak inversion: vsg below vsg9, 2 uA
 xm12 n2 n1 vss vss sg13_hv_nmos w=2u l=2u ng=1                ; W/L 1 keeps n1 above the sinks
-xcm n2 cm cap_cmim w=100u l=100u                              ; stage-2 miller, 15 pF, via m6 source
+* Cm in two parallel halves: the kit allows 5625 um2 a MIM (MIM.g), and 100u x 100u is 10000
+xcm1 n2 cm cap_cmim w=43.1u l=116u                            ; stage-2 miller, half of 15 pF, via m6 source
+xcm2 n2 cm cap_cmim w=43.1u l=116u                            ; the other half
 xswm cm parkb trimn vss sg13_hv_nmos w=2u l=0.5u ng=1         ; opens the miller cap while parked
 
 * STAGE 3
@@ -92,9 +96,4 @@ xm13r12 q11 vref_cal q12 vss sg13_hv_nmos w=1u l=10u ng=1
 xm13r13 q12 vref_cal q13 vss sg13_hv_nmos w=1u l=10u ng=1
 xm13r14 q13 vref_cal vss vss sg13_hv_nmos w=1u l=10u ng=1
 
-* ESTIMATED WIRE LOADS
-cw_n1 n1 vss 10f
-cw_n2 n2 vss 15f
-cw_ng ng vss 20f
-cw_out out vss 50f
 .ends

@@ -1,6 +1,6 @@
 """OTA core layout: the kit's PCells placed in rows, joined by straight wires.
 
-Usage: $PYTHON_EXE layout/ota.py build/layout/ota.gds
+Usage: build/venv/bin/python layout/ota.py build/layout/ota.gds   (make layout: klayout from PyPI)
 
 Floorplan, bottom to top: bands of devices, NMOS below, then PMOS on vdda, then the input pair in
 its own n-well; the compensation capacitors lie over the devices (see cap_site). A band is one row of devices with, from the bottom: a tie bar (ptap1 under NMOS, ntap1 in
@@ -23,12 +23,13 @@ import klayout.db as db  # noqa: E402
 # ---------------------------------------------------------------- devices (from circuits/ota.spice)
 # name, type, w (um, all fingers), l (um), ng, d g s b
 DEVICES = """
-mp0    p  6    4    1   ibias ibias vdda vdda
-mt     p  36   4    6   cs ibias vdda vdda
-mpn    p  3    4    1   nr ibias vdda vdda
-mpc    p  3    4    1   vcn ibias vdda vdda
-mn0c   n  3.6  1    1   nr vcn nr2 vss
-mn0    n  1    10   1   nr2 nr vss vss
+mp0    p  12   8    1   ibias ibias vdda vdda
+mt     p  72   8    6   cs ibias vdda vdda
+mpd    p  12   8    1   nr ibias vdda vdda
+mpc    p  6    8    1   vcn ibias vdda vdda
+mn0c   n  8    1    1   nr vcn nr2 vss
+mn0a   n  4    10   2   nr2 nr nr3 vss
+mn0b   n  4    10   2   nr3 nr vss vss
 mcn    n  1    10   1   vcn vcn cn1 vss
 mcn2   n  1    10   1   cn1 vcn vss vss
 m11r   p  2.5  1    1   rs rs vdda vdda
@@ -37,8 +38,10 @@ msb1   n  1    10   1   vbp nr sb1 vss
 msb2   n  1    10   1   sb1 nr vss vss
 m1     p  100  2    10  trimp inp cs cs
 m2     p  100  2    10  trimn inn cs cs
-m3     n  7.6  10   8   trimp nr vss vss
-m4     n  7.6  10   8   trimn nr vss vss
+m3a    n  14   10   7   trimp nr s3 vss
+m3b    n  14   10   7   s3 nr vss vss
+m4a    n  14   10   7   trimn nr s4 vss
+m4b    n  14   10   7   s4 nr vss vss
 m5     n  4    1    1   ng vcn trimp vss
 m6     n  4    1    1   n1 vcn trimn vss
 m7     p  4    1    1   ng vbp x7 vdda
@@ -49,28 +52,30 @@ m11    p  20   1    2   n2 x8 vdda vdda
 m12    n  2    2    1   n2 n1 vss vss
 swm    n  2    0.5  1   cm parkb trimn vss
 m13    n  2    4    2   out g13 vss vss
-m14    p  60   2    60  out g14 vdda vdda
+m14    p  70   2    70  out g14 vdda vdda
 sw13n  n  2    0.5  1   n2 parkb g13 vss
 sw13p  p  2    0.5  1   n2 park g13 vdda
 pd13   n  1    0.5  1   g13 park vss vss
 sw14   p  2    0.5  1   ng park g14 vdda
 pu14   p  1    0.5  1   g14 parkb vdda vdda
 m14r   p  1    2    1   vref_cal ng vdda vdda
-mld1   n  2    10   1   vref_cal nr ld1 vss
-mld2   n  2    10   1   ld1 nr ld2 vss
-mld3   n  2    10   1   ld2 nr vss vss
-m13r1  n  1    10   1   vref_cal vref_cal q1 vss
-m13r2  n  1    10   1   q1 vref_cal q2 vss
-m13r3  n  1    10   1   q2 vref_cal q3 vss
-m13r4  n  1    10   1   q3 vref_cal q4 vss
-m13r5  n  1    10   1   q4 vref_cal q5 vss
-m13r6  n  1    10   1   q5 vref_cal q6 vss
-m13r7  n  1    10   1   q6 vref_cal q7 vss
-m13r8  n  1    10   1   q7 vref_cal q8 vss
-m13r9  n  1    10   1   q8 vref_cal q9 vss
-m13r10 n  1    10   1   q9 vref_cal q10 vss
-m13r11 n  1    10   1   q10 vref_cal q11 vss
-m13r12 n  1    10   1   q11 vref_cal vss vss
+mld1   n  1.7  10   1   vref_cal nr ld1 vss
+mld2   n  1.7  10   1   ld1 nr ld2 vss
+mld3   n  1.7  10   1   ld2 nr vss vss
+m13r1   n  1    10   1   vref_cal vref_cal q1 vss
+m13r2   n  1    10   1   q1 vref_cal q2 vss
+m13r3   n  1    10   1   q2 vref_cal q3 vss
+m13r4   n  1    10   1   q3 vref_cal q4 vss
+m13r5   n  1    10   1   q4 vref_cal q5 vss
+m13r6   n  1    10   1   q5 vref_cal q6 vss
+m13r7   n  1    10   1   q6 vref_cal q7 vss
+m13r8   n  1    10   1   q7 vref_cal q8 vss
+m13r9   n  1    10   1   q8 vref_cal q9 vss
+m13r10  n  1    10   1   q9 vref_cal q10 vss
+m13r11  n  1    10   1   q10 vref_cal q11 vss
+m13r12  n  1    10   1   q11 vref_cal q12 vss
+m13r13  n  1    10   1   q12 vref_cal q13 vss
+m13r14  n  1    10   1   q13 vref_cal vss vss
 """
 # name, w, l (um), top plate, bottom plate. Cm is two halves: the kit allows 5625 um^2 a MIM (MIM.g).
 CAPS = """
@@ -110,24 +115,68 @@ def pair_rows():
     return rows
 
 
+def chain_strips(names):
+    """The strips of fingers in one diffusion, left to right: each finger joins the strip it shares
+    with the finger before to its other terminal. Raises if the order cannot share its strips."""
+    def walk(first):
+        strips = [first]
+        for n in names:
+            d = dev(n)
+            if strips[-1] == d['d']:
+                strips.append(d['s'])
+            elif strips[-1] == d['s']:
+                strips.append(d['d'])
+            else:
+                return None
+        return strips
+    d0 = dev(names[0])
+    for first in (d0['d'], d0['s']):
+        strips = walk(first)
+        if strips:
+            return strips
+    raise ValueError('fingers in this order share no strips: %s' % ' '.join(names))
+
+
+def dummy(kind, wf, l, net):
+    """One finger on its own diffusion at a row end, gate, source and drain on net (LVS drops it)."""
+    return ('dummy', kind, wf, l, net)
+
+
 def sink_rows():
-    """m3 (A) and m4 (B), both gates on nr, in two-finger units sharing the source vss:
-    A B B A over B A A B. Dummy fingers shorted to vss end each row."""
-    a, b = dev('m3'), dev('m4')
-    assert a['ng'] == b['ng'] and a['ng'] % 4 == 0
-    per_row = a['ng'] // 2          # units a row: two rows hold ng units of each
-    pattern = [[a, b, b, a], [b, a, a, b]]
+    """The sinks m3 (a3 over b3, trimp to vss) and m4 (a4 over b4, trimn to vss) and their reference
+    mn0 (ra over rb), all 2u/10u fingers on nr. Rows P and Q, one diffusion each, hold two fingers
+    of each sink device: a3 b3 b4 a4 a4 b4 b3 a3, and the same with 3 and 4 swapped. The seventh
+    finger of each lies in the reference row, in two diffusions that meet in the middle,
+    ra rb b3 a3 | a4 b4 rb ra, so that the odd fingers of a3 and a4 sit side by side at the
+    array's centre and the reference's four about it. The reference row lies inside the array;
+    a dummy finger on vss ends each row."""
+    a3, b3, a4, b4, ra, rb = (dev(n) for n in ('m3a', 'm3b', 'm4a', 'm4b', 'mn0a', 'mn0b'))
+    wf, l = a3['w'] / a3['ng'], a3['l']
+    for d in (b3, a4, b4, ra, rb):
+        assert (d['w'] / d['ng'], d['l']) == (wf, l), d['name']
+    assert a3['ng'] == b3['ng'] == a4['ng'] == b4['ng'] and a3['ng'] % 2 == 1, 'sinks: odd, equal ng'
+    assert ra['ng'] == rb['ng'] == 2, 'reference: two fingers a device'
+    P = ['m3a', 'm3b', 'm4b', 'm4a', 'm4a', 'm4b', 'm3b', 'm3a']
+    Q = [{'m3a': 'm4a', 'm3b': 'm4b', 'm4a': 'm3a', 'm4b': 'm3b'}[n] for n in P]
+    R = [['mn0a', 'mn0b', 'm3b', 'm3a'], ['m4a', 'm4b', 'mn0b', 'mn0a']]
+    full = [[P] if k % 2 == 0 else [Q] for k in range(a3['ng'] // 2)]
     rows = []
-    for r in range(2):
-        fingers, strips = [('dummy', 'vss')], ['vss', 'vss']
-        for u in range(per_row):
-            d = pattern[r][u % 4]
-            fingers += [(d['name'], d['g'])] * 2
-            strips += [d['d'], 'vss']
-        fingers.append(('dummy', 'vss'))
-        strips.append('vss')
-        rows.append(('row', a['w'] / a['ng'], a['l'], fingers, strips))
+    for parts in full[:1] + [R] + full[1:]:
+        items = [('row', wf, l, [(n, dev(n)['g']) for n in names], chain_strips(names)) for names in parts]
+        rows.append([dummy('n', wf, l, 'vss')] + items + [dummy('n', wf, l, 'vss')])
     return rows
+
+
+def tail_row():
+    """The tail mt (six 12u/8u units) between the bias diode mp0 and the sink reference mpd (one
+    unit each), in one diffusion with shared vdda strips; a dummy unit on vdda ends it."""
+    names = ['mp0'] + ['mt'] * dev('mt')['ng'] + ['mpd']
+    wf, l = dev('mp0')['w'], dev('mp0')['l']
+    for n in set(names):
+        assert (dev(n)['w'] / dev(n)['ng'], dev(n)['l']) == (wf, l), n
+    fingers = [(n, dev(n)['g']) for n in names]
+    return [dummy('p', wf, l, 'vdda'), ('row', wf, l, fingers, chain_strips(names)),
+            dummy('p', wf, l, 'vdda')]
 
 
 def mirror_rows():
@@ -159,16 +208,17 @@ def mirror_rows():
 
 
 def floorplan():
+    half = len([n for n in DEV if n.startswith('m13r')]) // 2
     return [
-        dict(kind='n', items=[('chain', ['m13r%d' % i for i in range(1, 7)]),
-                              ('chain', ['mld1', 'mld2', 'mld3']), 'mn0']),
-        dict(kind='n', items=[('chain', ['m13r%d' % i for i in range(7, 13)]),
-                              ('chain', ['mcn', 'mcn2']), ('chain', ['msb1', 'msb2'])]),
-        dict(kind='n', items=[sink_rows()[0]]),
-        dict(kind='n', items=[sink_rows()[1]]),
-        dict(kind='n', items=['mn0c', 'm5', 'm6', 'm12', 'swm', 'sw13n', 'pd13', 'm13']),
-        dict(kind='p', well='vdda', items=['mp0', 'mt', 'mpn', 'mpc', 'm11r', 'm8r', 'm7', 'm8',
-                                           'm11', 'sw13p', 'sw14', 'pu14']),
+        dict(kind='n', items=[('chain', ['m13r%d' % i for i in range(1, half + 1)]),
+                              ('chain', ['mld1', 'mld2', 'mld3'])]),
+        dict(kind='n', items=[('chain', ['m13r%d' % i for i in range(half + 1, 2 * half + 1)]),
+                              ('chain', ['mcn', 'mcn2'])]),
+    ] + [dict(kind='n', items=r) for r in sink_rows()] + [
+        dict(kind='n', items=['mn0c', 'm5', 'm6', 'm12', 'swm', 'sw13n', 'pd13', 'm13',
+                              ('chain', ['msb1', 'msb2'])]),
+        dict(kind='p', well='vdda', items=tail_row() + ['mpc']),
+        dict(kind='p', well='vdda', items=['m11r', 'm8r', 'm7', 'm8', 'm11', 'sw13p', 'sw14', 'pu14']),
     ] + [dict(kind='p', well='vdda', items=r) for r in mirror_rows()] + [
         dict(kind='p', well='cs', items=[r]) for r in pair_rows()]
 
@@ -339,6 +389,10 @@ def segments_of(item):
         d = dev(item[1])
         return [dict(type='p', wf=wf, l=l, fingers=[(d['name'], d['g'])], strips=[d['s'], d['d']],
                      abut=False, gap=ISLAND_GAP)]
+    if item[0] == 'dummy':
+        _, kind, wf, l, net = item
+        return [dict(type=kind, wf=wf, l=l, fingers=[('dummy', net)], strips=[net, net],
+                     abut=False, gap=ISLAND_GAP)]
     if item[0] == 'chain':
         names = item[1]
         segs = []
@@ -362,7 +416,7 @@ def segments_of(item):
     if item[0] == 'row':
         _, wf, l, fingers, strips = item
         t = dev(next(f[0] for f in fingers if f[0] != 'dummy'))['type']
-        return [dict(type=t, wf=wf, l=l, fingers=fingers, strips=strips, abut=False)]
+        return [dict(type=t, wf=wf, l=l, fingers=fingers, strips=strips, abut=False, gap=ISLAND_GAP)]
     raise ValueError(item)
 
 

@@ -1,6 +1,6 @@
 """Picture of the OTA layout for the datasheet: doc/ota_layout.png from build/layout/ota.gds.
 
-Usage: $PYTHON_EXE layout/ota_png.py build/layout/ota.gds doc/ota_layout.png
+Usage: build/venv/bin/python layout/ota_png.py build/layout/ota.gds doc/ota_layout.png   (make layout-png)
 """
 import os
 import sys

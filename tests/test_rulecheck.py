@@ -4,9 +4,8 @@ import os
 import subprocess
 import sys
 
+import klayout.db as db  # a hard import: without klayout the tests fail, they do not skip
 import pytest
-
-db = pytest.importorskip('klayout.db')
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, 'scripts'))

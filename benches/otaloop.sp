@@ -16,7 +16,7 @@ rsrc vsrc vin 10k
 * THE OTA AND ITS NEIGHBOURS
 xbias vdda 0 ib_ota ib_dac ib_por bias_ok bias
 xota vdda 0 vin inn vout trimp trimn park parkb n2 vref_cal ib_ota ota
-xdac vdda 0 ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
+xdac vdda 0 vin ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
 xmux vdda 0 vin fb inn cal calb inmux
 xcmp vdda 0 vref_cal n2 ck q qb comparator
 * por's bias input: its diode (5u/10u), so ib_por carries its current as in the buffer

@@ -36,8 +36,10 @@ stops its comparator clock. Devices: sg13_hv MOS, cap_cmim and rppd; logic: stoc
 
 ## Results
 
-All figures are from the schematic with the kit's models: the OTA core is drawn only for the first
-cut's sizes (layout/README.md), so no figure here is from an extracted layout. Corners: tt 3.3 V 27 C;
+All figures below are from the schematic with the kit's models. The OTA core is now drawn for the
+present netlist (layout/README.md: DRC and LVS clean, ota_pm met extracted at tt, slow and fast), and
+the sign-off simulates its extraction in every bench that holds it; the rows below were not rerun on
+it. Corners: tt 3.3 V 27 C;
 slow ss 2.5 V -20 C; fast ff 3.6 V 85 C. The present blocks were put together on 2026-12-25. "CI" is the
 finished items of the CI run on a clean clone of commit 89debe9 (`.ci/run`, `signoff run
 signoff/mitrimbuffer.toml`), which had not finished when these lines were written; the bias block's
@@ -93,7 +95,9 @@ means that everything that failed is on the list in signoff/pending.
 
     make startup     # the main job: one run of the whole buffer powering up and calibrating with its
                      # logic, tt, 10 nF; it prints its figures and how long it took
-    make test        # the project's own tests: the SAR's self-check and scripts/op_nodes.py's tests
+    make test        # the project's own tests: the SAR's self-check, scripts/op_nodes.py's and
+                     # scripts/rulecheck.py's tests
+    make layout      # the OTA core's GDS (build/layout/ota.gds) and its LU.b and wide-metal checks
     make signoff     # signoff run signoff/mitrimbuffer.toml: every row at every corner
     .ci/run          # what CI runs: build, tests, sign-off of each configuration, the pending list
                      # (the first cut's run took 46 minutes on 8 cores; the run of the present
@@ -110,11 +114,11 @@ sweeps/crossings.txt).
 |---|---|
 | circuits/ | one block a file (bias, por, ota, trimdac, comparator, inmux, levelup, leveldn); mitrimbuffer_analog.spice, the analog level with its control ports; mitrimbuffer.spice, the whole buffer with its logic through d_cosim |
 | rtl/ | sar_cal.sv, the calibration sequence; cal_logic.sv, its wrapper for d_cosim |
-| benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), and the project's (iqrun, porvcore, tempco); run_mode.inc, op_guard.inc and op_nodes.inc (written by scripts/op_nodes.py), included by the small-signal benches |
-| layout/ | the OTA core drawn for the first cut's sizes, with its rule script, bench, configuration and layout fault, not yet wired (layout/README.md) |
+| benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), and the project's (iqrun, porvcore, tempco, and otaloop for the drawn core, run by otaloop.py); devices.py, which runs gain and iqrun with their device probes summed over the extracted fingers; run_mode.inc, op_guard.inc and op_nodes.inc (written by scripts/op_nodes.py), included by the small-signal benches |
+| layout/ | the OTA core's layout script (make layout), its picture script and README (floorplan, figures); the picture is doc/ota_layout.png |
 | sweeps/ | the recorded runs named above |
-| signoff/ | the configuration (mitrimbuffer.toml), the equal copies of the locked limits (the OTA's too), the pending list |
+| signoff/ | the configurations (mitrimbuffer.toml; ota.toml, the drawn core alone), the equal copies of the locked limits, the pending list |
 | tests/ | the SAR's self-check, op_nodes.py's tests, planted faults (tests/faults), kept simulator cases (tests/cases) |
-| scripts/ | op_nodes.py, which writes benches/op_nodes.inc from circuits/ |
+| scripts/ | op_nodes.py, which writes benches/op_nodes.inc from circuits/; rulecheck.py, LU.b and the wide-metal spacing on a GDS |
 | design/notes.md | each design failure met: symptom, cause, fix |
 | doc/design_review.rst | the review table: every finding of every review round, its fix, run and state |

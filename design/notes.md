@@ -249,3 +249,38 @@ to 20-900 ns and the start-up stopped at tt at the first calibration edges (1.00
 small; 1.1675 ms, time reversal). Steps of 1 us in trim and tempco stopped at 540 us (trouble at vin);
 in the small-signal power-up the loop run at slow stopped at 124 us. The step bench at 1 us steps
 saved 20 % only and was left as it was.
+
+## OTA layout
+
+Drawn by layout/ota.py for the present netlist (ratio-of-units bias of design review T3); the
+figures are in layout/README.md.
+
+**The sinks' seven fingers a device did not split into the first cut's units.**
+Symptom: the first cut's sink rows (A B B A over B A A B, two-finger units) need an even finger count;
+the present sinks are two-high stacks of seven 2u/10u fingers a side (m3a over m3b, m4a over m4b).
+Cause: with seven fingers one drain strip of each of m3a and m4a has no second finger beside it.
+Fix, no size changed: rows of eight fingers in one diffusion, two of each sink device (a3 b3 b4 a4 a4
+b4 b3 a3, and the same with 3 and 4 swapped), and a reference row of two diffusions that meet in the
+middle, ra rb b3 a3 | a4 b4 rb ra: the odd fingers of m3a and m4a sit side by side at the array's
+centre (the stacks' centroids 0.29 of a finger pitch apart, against 0.86 with the reference row in
+one diffusion, a3 b3 rb ra ra rb b4 a4), and the reference mn0a-mn0b is inside the array.
+
+**Cm as one 100u x 100u MIM breaks MIM.g (5625 um^2 at most a MIM).**
+Fix: two 43.1u x 116u halves in parallel in the schematic, still 15 pF, under one TopMetal1 plate.
+
+**The follower bench of the drawn core stopped at once: "Too few parameters for subcircuit type
+trimdac".** Cause: benches/otaloop.sp, written for the first cut, lacked the vin port that the trim
+DAC gained in design review S1. Fix: the DAC wired as the analog level wires it.
+
+**gain and iqrun read no current on the extracted OTA.**
+Symptom: @n.xota.xm13.nsg13_hv_nmos[ids] names no device once the OTA is simulated from its
+extraction. Cause: Magic numbers the devices (x0, x1, ...) and splits them into fingers, some drawn
+with drain and source the other way round. Fix: the two benches run through benches/devices.py,
+which replaces each such probe with the sum over the extracted fingers on the schematic device's
+nets and model (their widths must add up to the schematic's); a reversed finger reads the same
+[ids] in the kit's PSP (M13's two fingers, one reversed, summed to 0 when one was subtracted).
+
+**The planted fault m14_sized_for_15ua would no longer move a figure.**
+Cause: it patched circuits/ota.spice alone, while the sign-off now simulates the drawn OTA's
+extraction, which kept its 70 units. Fix: the patch carries the same slip into the layout script's
+table, and the fault rebuilds the layout (build = "make layout"), as a slip in a drawn block would be.

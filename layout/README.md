@@ -1,39 +1,49 @@
-# The OTA core's layout, drawn for the first cut's sizes (not yet in CI)
+# The OTA core's layout
 
-What is here was drawn and checked for the first cut's OTA (k = 60 mirror, 7.6u/10u sinks, a
-one-unit replica stack of twelve), before the output bias of design review T3 changed the netlist
-(ratio-of-units bias, k = 70, two-high sinks). `layout/ota.py` checks its device table against
-circuits/ota.spice on every run and refuses the present netlist, so nothing here is wired into
-the Makefile, .ci/run or signoff/ until the table and rows are redrawn; signoff/pending says so.
-The files sit in this folder together; their paths inside name where they belong once wired:
+`make layout` runs layout/ota.py (klayout.db from PyPI, the kit's PCells) and writes
+build/layout/ota.gds, then scripts/rulecheck.py measures LU.b and the wide-metal spacing on it and
+fails the target if either rule is broken. `make layout-png` redraws doc/ota_layout.png
+(layout/ota_png.py). signoff/ota.toml judges the drawing alone (DRC, LVS, extraction, the locked
+row ota_pm on bench otaloop); signoff/mitrimbuffer.toml simulates the extracted OTA in every bench
+that holds it. The planted layout fault is tests/faults/ota_layout_pair_rows_alike.patch.
 
-| file | belongs at | what |
-|---|---|---|
-| ota.py | layout/ota.py | the klayout.db script: the kit's PCells in bands, straight wires, common-centroid pair with dummies, interdigitated sinks, one matched mirror array (M9, M10, M14's units, M14r), Cc and Cm over the devices; writes build/layout/ota.gds with every port labelled on metal |
-| ota_png.py | layout/ota_png.py | draws doc/ota_layout_first_cut.png from the GDS |
-| rulecheck.py | scripts/rulecheck.py | the project's own measurement of LU.b and the wide-metal spacing |
-| test_rulecheck.py | tests/test_rulecheck.py | its tests (pass and fail cases, missing and empty GDS); its importorskip on klayout must become a hard import when wired, since a missing tool may not skip |
-| ota.toml | signoff/ota.toml | kind analog, the ota cell with its layout, bench otaloop, the layout fault |
-| otaloop.sp, otaloop.py | benches/ | the follower's loop gain by Tian's method after a power-up run and a nodeset operating point |
-| ota_layout_pair_rows_alike.patch | tests/faults/ | the planted layout fault: the pair's second row repeats the first row's order (caught by LVS) |
+The script checks its device table against circuits/ota.spice on every run and refuses a netlist
+that differs (sizes, finger counts, nets, capacitor areas, any ideal element).
 
-Figures of the first-cut drawing (run in a separate working copy on 2026-12-25 with `signoff run
-signoff/ota.toml -j 2`, extracted OTA, Magic, no mismatch seeds; the schematic then split Cm into two
-43.1u x 116u halves for the kit's 5625 um^2 a MIM, MIM.g): DRC zero violations; LVS 51 devices and
-12 ports matched; 109.7 x 158.1 um (17,345 um^2), capacitors over the transistors; ota_pm 68.8 / 66.0
-deg at tt (1 nF / 10 nF), 69.9 / 71.9 at slow, 67.6 / 62.3 at fast; the layout fault caught by LVS;
-LU.b worst 11.71 um from a tie (limit 20 um); wide-metal spaces M2 0.300 um (rule 0.24), M3 0.430
-(0.24), M5 0.770 (0.6). signoff judged ota_pm as a schematic figure, since the bench's other blocks
-are not drawn. None of this holds for the present OTA until it is redrawn.
+## Floorplan, bottom to top
 
-Design failures met while drawing (symptom, cause, fix):
-- Cm as one 100u x 100u MIM fails MIM.g (5625 um^2 at most a MIM): two 43.1u x 116u halves in
-  parallel, still 15 pF (a change the schematic needs when the drawing is wired).
-- pSD.b: 68 gaps of 0.24 um between mirror islands 0.6 um apart: one pSD over each PMOS row.
-- M2.d: 13 one-pin Metal2 tracks under 0.144 um^2: every track at least 0.8 um long.
-- TM1.b: the cmim PCell insets its top plate only 0.13 um, leaving 1.46 um between the halves: one
-  TopMetal1 plate across both.
-- 36,860 um^2 with the capacitors beside the devices: capacitors over the transistors, 17,345 um^2.
-- The follower bench copied from loop.sp found no operating point (first step, "trouble at vin",
-  NaN) on schematic and extracted alike: otaloop runs a power-up transient, then solves the
-  operating point from its settled node voltages (.nodeset), then Tian's loop gain.
+| bands | what |
+|---|---|
+| 2 NMOS | M13's replica (fourteen 1u/10u in series, two chains of seven), its load copy (mld1-3), the cascode-gate diodes mcn, mcn2 |
+| 4 NMOS | the sinks and their reference, 2u/10u fingers on nr, one diffusion a row: rows P (a3 b3 b4 a4 a4 b4 b3 a3) and Q (the same with 3 and 4 swapped) hold two fingers of each sink device; the reference row (a3 b3 rb ra ra rb b4 a4) holds one of each about mn0a-mn0b, so each sink device has its seven; a dummy finger on vss ends each row |
+| 1 NMOS | mn0c, the folding cascodes M5-M6, M12, the switches xswm, sw13n, pd13, M13, msb1-msb2 |
+| 1 PMOS | the bias units: mp0, six units of the tail and mpd (12u/8u) in one diffusion, dummy units at both ends; mpc |
+| 1 PMOS | m11r, m8r, the mirror cascodes M7-M8, M11, the switches sw13p, sw14, pu14 |
+| 4 PMOS | the matched mirror array: M9, M10 and M14r in its middle among M14's 70 units (1u/2u islands), dummies at the row ends |
+| 2 PMOS (own n-well on cs) | the pair M1-M2 in two-finger units, A B A B A over B A B A B, a dummy finger at each end |
+
+Cm (two 43.1u x 116u halves, one TopMetal1 plate across both) lies over the NMOS bands and the
+bias bands, Cc (26u x 26u) beside the pair. Every band has its tie bar (ptap1, or ntap1 in its
+n-well); sources and drains drop to Metal2 tracks under the devices, gates rise to tracks above;
+one Metal3 spine a net joins its tracks, ties and capacitor plate; every port is labelled on its
+spine at the upper edge, in the top cell.
+
+## Figures (extracted OTA; other blocks of the bench from their schematics)
+
+- `signoff run signoff/ota.toml -j 2`: DRC zero violations; LVS 56 devices and 12 ports matched;
+  ota.area_um2 = 22,043 (109.8 x 200.8 um, the capacitors over the devices); 1,184 fF of wiring.
+- The same run, no mismatch seed: ota_pm 63.7 / 68.7 deg at tt (1 nF / 10 nF), 64.5 / 73.3 at
+  slow, 62.8 / 65.8 at fast (limit 50). signoff reads the row on the schematic (item
+  ota_pm/schematic, and a row in signoff/pending), since the bias, trim DAC, input switch,
+  comparator and shifters around the OTA have no layout; the OTA itself is the extraction.
+- In the whole buffer's configuration, the extracted OTA against its schematic (signoff sim
+  signoff/mitrimbuffer.toml BENCH --corner C -j 1, with and without --schematic): loop at tt, pm
+  63.7 / 68.7 deg against 66.9 / 68.9 (1 nF / 10 nF); gain at slow, adc_db 124.25 dB on both, with
+  M11 at 1.43 uA and M13 at 7.41 uA (the extraction holds capacitance only, so DC figures agree).
+- `scripts/rulecheck.py build/layout/ota.gds`: LU.b worst 16.26 um from N+ Activ to a substrate tie
+  (limit 20 um), in the band of M5-M6 (8 um tall mn0c); wide-metal spaces M2 0.300 um (rule 0.24),
+  M3 0.450 um (0.24), no space under twice the rule beside a wide line on M1, M4, M5.
+- The layout fault (the pair's two rows alike, so m1 and m2 drawn at 120 um and 80 um) is caught
+  by LVS.
+
+The design failures met while drawing are in design/notes.md (OTA layout).
