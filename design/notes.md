@@ -249,6 +249,13 @@ to 20-900 ns and the start-up stopped at tt at the first calibration edges (1.00
 small; 1.1675 ms, time reversal). Steps of 1 us in trim and tempco stopped at 540 us (trouble at vin);
 in the small-signal power-up the loop run at slow stopped at 124 us. The step bench at 1 us steps
 saved 20 % only and was left as it was.
+Also tried and dropped: breakpoints only from 0.7 tramp on, while por holds the logic in reset
+before that (no output moves then; a run at tt without any breakpoint had passed the ramp): the
+start-up at slow with a 1 ms ramp stopped at a decision edge, 1.1275 ms (timestep too small), with
+the breakpoints in place there. The stalls move with the step history, so each such change needs
+every corner and seed to show it safe. The drawn OTA's extraction (198 devices where the schematic
+has 53) makes a whole-buffer run about 1.3 times longer (start-up at tt, 100 us ramp: 215 s against
+163 s, one core each on a shared machine).
 
 ## OTA layout
 
