@@ -28,14 +28,16 @@ n-well); sources and drains drop to Metal2 tracks under the devices, gates rise 
 one Metal3 spine a net joins its tracks, ties and capacitor plate; every port is labelled on its
 spine at the upper edge, in the top cell.
 
-## Figures (extracted OTA; other blocks of the bench from their schematics)
+## Figures (extracted OTA)
 
 - `signoff run signoff/ota.toml -j 2`: DRC zero violations; LVS 56 devices and 12 ports matched;
   ota.area_um2 = 22,043 (109.8 x 200.8 um, the capacitors over the devices); 1,184 fF of wiring.
-- The same run, no mismatch seed: ota_pm 63.7 / 68.7 deg at tt (1 nF / 10 nF), 64.5 / 73.3 at
-  slow, 62.8 / 65.8 at fast (limit 50). signoff reads the row on the schematic (item
-  ota_pm/schematic, and a row in signoff/pending), since the bias, trim DAC, input switch,
-  comparator and shifters around the OTA have no layout; the OTA itself is the extraction.
+- `signoff run signoff/ota.toml -j 6` (2026-12-25, bench otaloop holding the drawn OTA alone, its
+  neighbours stood in for at their run-mode values, no mismatch seed): ota_pm on the extracted OTA
+  63.5 / 68.6 deg at tt (1 nF / 10 nF), 62.7 / 70.3 at slow, 64.0 / 66.6 at fast (limit 50). An
+  earlier run of the bench with the bias, trim DAC, switch, comparator and shifters themselves
+  (schematics) around the extracted OTA read 63.7 / 68.7, 64.5 / 73.3 and 62.8 / 65.8; signoff
+  judged that one on the schematic, since those blocks have no layout.
 - In the whole buffer's configuration, the extracted OTA against its schematic (signoff sim
   signoff/mitrimbuffer.toml BENCH --corner C -j 1, with and without --schematic): loop at tt, pm
   63.7 / 68.7 deg against 66.9 / 68.9 (1 nF / 10 nF); gain at slow, adc_db 124.25 dB on both, with
