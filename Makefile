@@ -45,7 +45,7 @@ test: build/tests/sar_cal_tb.vvp $(VENV)
 startup: rtl layout
 	@start=$$(date +%s); \
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 && \
-	echo "make startup: one whole-buffer run at tt (schematic) took $$(( $$(date +%s) - start )) s"
+	echo "make startup: one whole-buffer run at tt (the OTA extracted, the other blocks from their schematics) took $$(( $$(date +%s) - start )) s"
 
 signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)

@@ -18,20 +18,19 @@ radc vout 0 60k
 
 .include "$ROOT/benches/op_guard.inc"
 .control
+if $opbad > 0
+  echo "i_m11_ua = 0"
+  echo "i_m13_ua = 0"
+  echo "adc_db = -999"
+  quit 0
+end
 let i11 = abs(@n.xdut.xota.xm11.nsg13_hv_pmos[ids])*1e6
 let i13 = abs(@n.xdut.xota.xm13.nsg13_hv_nmos[ids])*1e6
-if op1.opbad > 0
-  let i11 = 0
-  let i13 = 0
-end
 echo "i_m11_ua = $&i11"
 echo "i_m13_ua = $&i13"
 ac lin 1 1m 1m
 let a = v(vout)/(v(vin)-v(xdut.inn))
 let adb = db(a)
-if op1.opbad > 0
-  let adb = -999
-end
 echo "adc_db = $&adb"
 .endc
 .end

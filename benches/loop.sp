@@ -20,6 +20,11 @@ radc vout 0 60k
 
 .include "$ROOT/benches/op_guard.inc"
 .control
+if $opbad > 0
+  echo "pm_deg = -999"
+  echo "ugf_khz = 0"
+  quit 0
+end
 alter vi acmag=1
 alter ii acmag=0
 ac dec 20 0.01 100meg
@@ -34,11 +39,6 @@ let tl = -1/(1-1/(2*(ip1*vp2-vp1*ip2)+vp1+ip2))
 let tmag = db(tl)
 let tph = 180/pi*cph(tl)
 meas ac f0 when tmag=0 fall=1
-if op1.opbad > 0
-  let f0 = -1
-  echo "pm_deg = -999"
-  echo "ugf_khz = 0"
-end
 if f0 > 0
   meas ac ph0 find tph at=f0
   let pm = 180 + ph0

@@ -18,12 +18,13 @@ radc vout 0 60k
 
 .include "$ROOT/benches/op_guard.inc"
 .control
+if $opbad > 0
+  echo "vn_uvrms = 999"
+  quit 0
+end
 noise v(vout) vsrc dec 20 1 1k
 setplot noise2
 let vn = onoise_total*1e6
-if op1.opbad > 0
-  let vn = 999
-end
 echo "vn_uvrms = $&vn"
 .endc
 .end

@@ -9,8 +9,11 @@
 * nodesets the solution is not found at tt and fast (gmin, source stepping and the transient
 * fallback all stall), and at slow it drops por back into reset, whose timer latch has two DC
 * states; a transient operating point with the sources switched on at once stalls at tt and fast.
-* The guard then checks that the follower holds VOUT within 10 mV of VIN; the bench prints a
-* failing value instead of a figure of a wrong state when op1.opbad is set.
+* The guard checks that the follower holds VOUT within 10 mV of VIN, first at the end of the
+* power-up (a circuit that cannot hold its output, such as a planted fault, is not given to the
+* operating-point search, where ngspice may stop on a NaN) and then at the operating point. Where it
+* fails, the variable opbad is 1: the bench runs no analysis and prints a failing value instead of a
+* figure of a wrong state.
 .control
 let vdd_dc = @vdd[dc]
 let vcc_dc = @vcc[dc]
@@ -20,14 +23,19 @@ alter @vcc[pwl] = [ 0 0 20u $&vcc_dc ]
 alter @vsrc[pwl] = [ 0 0 20u $&vsrc_dc ]
 save all
 tran 1u 600u 0 100n
+set opbad = 0
+if abs(v(vout)[length(time)-1] - v(vin)[length(time)-1]) > 10m
+  set opbad = 1
+end
 .endc
 .include "$ROOT/benches/op_nodes.inc"
 .control
 delete all
 reset
-op
-let opbad = 0
-if abs(v(vout)-v(vin)) > 10m
-  let opbad = 1
+if $opbad = 0
+  op
+  if abs(v(vout)-v(vin)) > 10m
+    set opbad = 1
+  end
 end
 .endc

@@ -18,11 +18,12 @@ radc vout 0 60k
 
 .include "$ROOT/benches/op_guard.inc"
 .control
+if $opbad > 0
+  echo "psrr50_db = -999"
+  quit 0
+end
 ac lin 1 50 50
 let p = -db(v(vout))
-if op1.opbad > 0
-  let p = -999
-end
 echo "psrr50_db = $&p"
 .endc
 .end

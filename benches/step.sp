@@ -22,6 +22,16 @@ radc vout 0 60k
 .save v(vout) v(vin)
 .include "$ROOT/benches/op_guard.inc"
 .control
+if $opbad > 0
+  echo "t_settle_us = 1000"
+  echo "t_settle_fall_us = 1000"
+  echo "t_settle_rise_us = 1000"
+  echo "slew_vus = 0"
+  echo "slew_fall_vus = 0"
+  echo "slew_rise_vus = 0"
+  echo "slew_boost_vus = 0"
+  quit 0
+end
 tran 0.2u 3.1m
 let e = abs(v(vout)-v(vin))
 
@@ -68,11 +78,6 @@ end
 let bl = bdn
 if bup < bdn
   let bl = bup
-end
-if op1.opbad > 0
-  let ts = 1000
-  let sl = 0
-  let bl = 0
 end
 echo "t_settle_us = $&ts"
 echo "t_settle_fall_us = $&tdn"

@@ -257,6 +257,16 @@ every corner and seed to show it safe. The drawn OTA's extraction (198 devices w
 has 53) makes a whole-buffer run about 1.3 times longer (start-up at tt, 100 us ramp: 215 s against
 163 s, one core each on a shared machine).
 
+**The calibration at fast, 1 ms ramp, seed 2, reported "time reversal" (CI of a7e4417).**
+Symptom: five "Error: time reversal (1.035500999 ms -> 1.0354979 ms) in Icarus Shim VPI" at a rising
+clock edge; the run went on and printed 0.1125 mV, the figure of the 100 us ramp, but signoff voids a
+run with an ngspice error. The same deck with the earlier two pairs a period reversed too (three).
+Cause: the breakpoint pair sat 20 ns before the edge, and the step that carried the edge (about 3 ns
+here) was rejected after the logic had taken the edge at 0.501 us + k us (d_osc, then the gate's
+1 ns). Fix: the pair 0.4 ns before that moment (0.5005/0.5006 us), so the step carrying the edge is
+about 0.4 ns: the deck runs without reversal, 0.1125 mV and 70.79 uA as before, in 236 s against
+264 s.
+
 ## OTA layout
 
 Drawn by layout/ota.py for the present netlist (ratio-of-units bias of design review T3); the
@@ -291,3 +301,12 @@ nets and model (their widths must add up to the schematic's); a reversed finger 
 Cause: it patched circuits/ota.spice alone, while the sign-off now simulates the drawn OTA's
 extraction, which kept its 70 units. Fix: the patch carries the same slip into the layout script's
 table, and the fault rebuilds the layout (build = "make layout"), as a slip in a drawn block would be.
+
+**The planted fault m14_sized_for_15ua went uncaught in CI (a7e4417): the gain run at tt errored.**
+Symptom: with M14 sized for 15 uA the follower cannot hold its output against the 20 uA load; at tt
+the operating point solved from the power-up's end state stopped on a NaN ("trouble with node vin"),
+so the row had no value, which signoff counts as an error, not as the fault caught. Cause: the guard
+on VOUT was read only after the operating point. Fix: benches/op_guard.inc reads the guard at the end
+of the power-up first and gives the search only a circuit that holds its output; a bench whose guard
+fails prints its failing values and stops (gain at tt with the fault: adc_db -999; without: 132.4 dB,
+signoff sim gain --corner tt).
