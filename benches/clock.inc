@@ -12,12 +12,11 @@ agate [clk_free ~done_d] clk clk_and
 .model clk_and d_and(rise_delay=1n fall_delay=1n)
 
 * STEP CONTROL (bench only, drives nothing but its 1 kOhm)
-* d_cosim cannot take back a logic step: when ngspice rejects an analog step that has passed a clock
-* edge the logic has already taken, Icarus's shim reports "time reversal", which voids the run. A
-* corner pair 0.1 ns apart, 0.4 ns before the logic sees each rising edge (CLK reaches it at
-* 0.501 us + k us), restarts the analog step there at a few ps, so the step that carries the edge
-* is about 0.4 ns and is not rejected. One pair a period: the rising edge is the one on which the
-* logic's outputs move (design notes). The benches take this source away once DONE is high, where
-* CLK stops.
-vbp bp 0 pwl(0 0 0.5005u 0 0.5006u 1 1.5005u 0) r=0.5005u
+* d_cosim cannot take back a logic step: an analog step that has passed a clock edge and is then
+* rejected ends the run with "time reversal". A 1 ns corner pair 20 ns before each rising edge, the
+* only edge on which the logic's outputs move, restarts the analog step there, so the step that
+* reaches the edge is about 10 ns and is not rejected. One pair a period: a second pair before each
+* falling edge (where no output moves) doubled the run's time points and was not needed (design
+* notes). The benches take this source away once DONE is high, where CLK stops.
+vbp bp 0 pwl(0 0 0.48u 0 0.481u 1 1.48u 0) r=0.48u
 rbp bp 0 1k

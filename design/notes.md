@@ -257,50 +257,19 @@ every corner and seed to show it safe. The drawn OTA's extraction (198 devices w
 has 53) makes a whole-buffer run about 1.3 times longer (start-up at tt, 100 us ramp: 215 s against
 163 s, one core each on a shared machine).
 
-**The calibration at fast, 1 ms ramp, seed 2, reported "time reversal" (CI of a7e4417).**
+**The calibration at fast, 1 ms ramp, seed 2, reported "time reversal" (CI of a7e4417): three attempts.**
 Symptom: five "Error: time reversal (1.035500999 ms -> 1.0354979 ms) in Icarus Shim VPI" at a rising
-clock edge; the run went on and printed 0.1125 mV, the figure of the 100 us ramp, but signoff voids a
-run with an ngspice error. The same deck with the earlier two pairs a period reversed too (three).
-Cause: the breakpoint pair sat 20 ns before the edge, and the step that carried the edge (about 3 ns
-here) was rejected after the logic had taken the edge at 0.501 us + k us (d_osc, then the gate's
-1 ns). Fix: the pair 0.4 ns before that moment (0.5005/0.5006 us), so the step carrying the edge is
-about 0.4 ns: the deck runs without reversal, 0.1125 mV and 70.79 uA as before, in 236 s against
-264 s.
-
-## OTA layout
-
-Drawn by layout/ota.py for the present netlist (ratio-of-units bias of design review T3); the
-figures are in layout/README.md.
-
-**The sinks' seven fingers a device did not split into the first cut's units.**
-Symptom: the first cut's sink rows (A B B A over B A A B, two-finger units) need an even finger count;
-the present sinks are two-high stacks of seven 2u/10u fingers a side (m3a over m3b, m4a over m4b).
-Cause: with seven fingers one drain strip of each of m3a and m4a has no second finger beside it.
-Fix, no size changed: rows of eight fingers in one diffusion, two of each sink device (a3 b3 b4 a4 a4
-b4 b3 a3, and the same with 3 and 4 swapped), and a reference row of two diffusions that meet in the
-middle, ra rb b3 a3 | a4 b4 rb ra: the odd fingers of m3a and m4a sit side by side at the array's
-centre (the stacks' centroids 0.29 of a finger pitch apart, against 0.86 with the reference row in
-one diffusion, a3 b3 rb ra ra rb b4 a4), and the reference mn0a-mn0b is inside the array.
-
-**Cm as one 100u x 100u MIM breaks MIM.g (5625 um^2 at most a MIM).**
-Fix: two 43.1u x 116u halves in parallel in the schematic, still 15 pF, under one TopMetal1 plate.
-
-**The follower bench of the drawn core stopped at once: "Too few parameters for subcircuit type
-trimdac".** Cause: benches/otaloop.sp, written for the first cut, lacked the vin port that the trim
-DAC gained in design review S1. Fix: the DAC wired as the analog level wires it.
-
-**gain and iqrun read no current on the extracted OTA.**
-Symptom: @n.xota.xm13.nsg13_hv_nmos[ids] names no device once the OTA is simulated from its
-extraction. Cause: Magic numbers the devices (x0, x1, ...) and splits them into fingers, some drawn
-with drain and source the other way round. Fix: the two benches run through benches/devices.py,
-which replaces each such probe with the sum over the extracted fingers on the schematic device's
-nets and model (their widths must add up to the schematic's); a reversed finger reads the same
-[ids] in the kit's PSP (M13's two fingers, one reversed, summed to 0 when one was subtracted).
-
-**The planted fault m14_sized_for_15ua would no longer move a figure.**
-Cause: it patched circuits/ota.spice alone, while the sign-off now simulates the drawn OTA's
-extraction, which kept its 70 units. Fix: the patch carries the same slip into the layout script's
-table, and the fault rebuilds the layout (build = "make layout"), as a slip in a drawn block would be.
+clock edge; the run went on and printed 0.1125 mV, the figure of the same seed with the 100 us ramp,
+but signoff voids a run with an ngspice error, so vos_cal has no value there.
+Cause: the step that carried the edge (about 3 ns here, from 2.1 ns before the 1 ns pair's restart
+had grown back) was rejected after the logic had taken the edge at 0.501 us + k us.
+Attempt 1: two breakpoint pairs a period, as before T7: three reversals on the same deck (393 s).
+Attempt 2: the pair 0.4 ns before the logic takes the edge (0.5005/0.5006 us): this deck ran without
+reversal (0.1125 mV, 236 s), but in the next CI five other whole-buffer runs stopped 8.5 ns after an
+edge ("timestep too small"), the start-up at tt among them: the steps, restarted at a few ps, were
+still tiny when the logic's outputs switched. Attempt 3: the pair back at 20 ns before the edge, the
+one setting under which every other whole-buffer run of CI finished. The deck is kept as
+tests/cases/cal_reversal, and vos_cal stays pending with its tool reason.
 
 **The planted fault m14_sized_for_15ua went uncaught in CI (a7e4417): the gain run at tt errored.**
 Symptom: with M14 sized for 15 uA the follower cannot hold its output against the 20 uA load; at tt
