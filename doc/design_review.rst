@@ -151,65 +151,54 @@ single benches (one corner each). Each finding names the run that showed it.
        the first node of its list); it was traced block by block to the bias block's start-up
        pull-up, ten 0.3u/10u PMOS in deep triode, now three diode-connected 1u/10u PMOS (design notes).
      - step at slow; startup and cal with their seeds (t_ready, vos_cal); cmpoff with its seeds
-     - Whole buffer at tt with its seeds ran through after the pull-up change (100 us ramp, both seeds, err 0.13-0.14 mV; 1 ms ramp, both seeds, t_ready 0.855-0.862 ms; signoff sim ... startup --corner tt --samples 2). A second stall site (trim DAC, by the same block-by-block diagnosis, 1 ms ramp at 785.5 us) went with the present DAC and por. The comparator bench still stops at a decision: cmp_referred pending (tool).
+     - Every whole-buffer run of CI of 2cea1a1 (.ci/run on a clean clone, 2026-12-25, OTA extracted) ran to its end: start-up nominal and seeds 1-2 at both ramps, every corner, err 0.017-0.134 mV, t_ready 0.737-0.860 ms; calibration 12 of 13 (vos_cal 0.019-0.134 mV). The one left, fast with the 1 ms ramp and seed 2, reports "time reversal" in d_cosim's Icarus shim at a clock edge and is voided (it printed 0.1125 mV): vos_cal pending (tool), three attempts in the design notes, deck tests/cases/cal_reversal. The comparator bench stops at a decision or in its operating point in some runs: cmp_referred pending (tool).
    * - T2
      - The small-signal benches find no operating point at slow (tt nodesets).
      - high
      - The operating point is taken from a power-up transient of the bench itself (one include,
        benches/op_guard.inc), with the guard on VOUT kept.
      - gain, loop, noise, psrr at slow
-     - gain at slow 124.3 dB, pm at slow 67.2 / 73.4 deg (signoff sim, slow, schematic); every corner in CI.
+     - Met at every corner (CI of 2cea1a1 (.ci/run on a clean clone, 2026-12-25, OTA extracted)): gain 132.4 / 124.2 / 120.1 dB, pm 63.7-68.7 / 64.5-73.3 / 62.9-65.8 deg, noise 6.72 / 6.20 / 7.40 uVrms, psrr 91.6 / 93.8 / 86.2 dB (tt / slow / fast). The guard is now read at the end of the power-up first, so a circuit that cannot hold its output (the planted M14 fault) prints failing values instead of stopping the operating-point search.
    * - T3
      - M14's quiescent current is k = 60 times a small difference of currents: iq spans 33-81 uA over
        the cal bench's seeds, and at slow M13 cuts off at the low end.
      - high
      - The folding branch current is a ratio of unit counts from one reference (I10 = (7/2 - 6/2) Iref), the trim DAC takes its own common mode back, k = 70.
      - own rows iq_seeds (10 seeds, tt) and m13_floor (10 seeds, slow), bench iqrun
-     - iqrun at tt: 51.3 uA, M13 15.5 uA with the bias core four times larger (signoff sim iqrun --corner tt --samples 0). Before that enlargement, the CI run's cal seeds at tt read 47.0 and 58.9 uA (limit 60), and a working copy's iqrun over seeds 1-10 read 47.7-54.8 uA at tt with the larger bias; on the present commit iqrun over seeds 1-10 at tt reads 47.9-59.6 uA (signoff sim iqrun --corner tt --samples 10): met, with 0.4 uA to spare at seed 2; m13_floor at slow not yet run on the present commit.
+     - Met (CI of 2cea1a1 (.ci/run on a clean clone, 2026-12-25, OTA extracted)): iq_seeds 47.3-58.5 uA over 10 seeds at tt; m13_floor 4.26-13.5 uA over 10 seeds at slow; iq 51.3 uA nominal at tt; gain prints M13 at 15.5 / 7.4 / 26.7 uA.
    * - T4
      - por releases the logic at VCORE = 0.78-0.97 V, under the 1.08 V the logic is rated for.
      - medium
      - VCORE compared with 16/19 of VIN (follower on VIN through gates, rppd divider, 22 mV hysteresis).
      - own row por_vcore (bench porvcore, every corner); make vcore-window
-     - Met: release at 1.019 / 1.022 / 1.017 V (tt / slow / fast), 2.6 mV sigma over 20 seeds at tt; make vcore-window at tt with the first-cut blocks: DONE at 1.2035 ms after VCORE left 0.9 V, 0.061 mV (not rerun on the present blocks, pending).
+     - Met (CI of 2cea1a1 (.ci/run on a clean clone, 2026-12-25, OTA extracted)): por_vcore 1.019 / 1.021 / 1.017 V (tt / slow / fast); crossed corners 1.017-1.020 V (make crossings); make vcore-window on the present blocks: por held through the 300 us at 0.9 V, DONE at 1.2035 ms, 0.037 mV (sweeps/vcore-window.txt).
    * - T5
      - The slew row read a 17 us boost (M14 at 205 uA while Cm's charge leaves trimn).
      - medium
      - The step bench prints the sustained rate (60-90 % of a 0.8 V step, the slower edge) as
        step.slew_vus and the boost apart (slew_boost_vus); ota.spice's header corrected.
      - slew row (stretch), step bench
-     - Fixed: sustained 5.6 / 4.1 / 7.8 mV/us (tt / slow / fast, from ota.spice's header, step bench); the stretch row stays unmet and printed.
+     - Fixed (CI of 2cea1a1 (.ci/run on a clean clone, 2026-12-25, OTA extracted)): sustained 5.6 / 4.1 / 7.8 mV/us, boost 10.3 / 8.7 / 11.5 mV/us (tt / slow / fast); the stretch row stays unmet and printed.
    * - T6
      - cmpoff swept a 104 dB open stage in DC with 10 uV steps; its operating point failed in samples.
      - medium
      - The gain to n2 is taken by .ac at the parked operating point, held near vref_cal by a
        bench-side servo whose effect the ratio of node voltages leaves out.
      - cmp_referred row (2 seeds a corner)
-     - Built; the comparator's transient stops at a decision in some runs (NaN): cmp_referred pending (tool), three attempts in the design notes.
+     - Built; in CI of 2cea1a1 (.ci/run on a clean clone, 2026-12-25, OTA extracted) the row reads 0.002-0.006 uV at tt and fast (gain to n2 132-135 dB), but at slow seed 1 the servo left n2 off vref_cal (37 dB) and the row reads 222.8 uV, and seed 2 stopped in its operating point: cmp_referred pending (tool, with the slow servo named as the bench's own open point); three attempts in the design notes.
    * - T7
      - make startup ran five whole-buffer runs for 11 minutes; CI took 46 minutes.
      - medium
      - make startup is one run at tt; the whole-buffer benches stop CLK after DONE as the port
        contract allows, and their breakpoints stop with the clock.
      - .ci/run's time on a clean clone
-     - make startup: one run at tt, 0.80 ms to ready, 0.037 mV. CI time unmet: the clean-clone run of the present blocks (2026-12-25, with other simulations on the machine) had finished only the nominal start-ups at tt and fast and the loop rows after 20 minutes (pending, ci_time).
+     - make startup: one run at tt (0.80 ms to ready, 0.037 mV; 215 s with the OTA extracted, one run on a shared machine). CI: 4949 s before, 2816 s for 2cea1a1 (47 minutes; 352 CPU-minutes of simulation, of which start-up 88.5, calibration 77.2, cmpoff 44.9, trim 38.1, tempco 23.0). Unmet against 25 minutes after three recorded attempts (design notes): pending, ci_time.
    * - T8
      - Two review tables, and the run-mode lines and the operating-point guard copied into benches.
      - low
      - This table is the one table; benches/run_mode.inc and benches/op_guard.inc are included.
      - this file; the benches
-     - Fixed.
-
-Recorded runs
--------------
-
-The make targets below are too long for CI. Each writes its result to sweeps/ with the command that
-made it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 10 70
-
+     - Fixed; the clock and step control of the two whole-buffer benches is one include too (benches/clock.inc).
    * - target
      - corner
      - result (the files sweeps/NAME.txt)

@@ -36,38 +36,47 @@ stops its comparator clock. Devices: sg13_hv MOS, cap_cmim and rppd; logic: stoc
 
 ## Results
 
-All figures below are from the schematic with the kit's models. The OTA core is now drawn for the
-present netlist (layout/README.md: DRC and LVS clean, ota_pm met extracted at tt, slow and fast), and
-the sign-off simulates its extraction in every bench that holds it; the rows below were not rerun on
-it. Corners: tt 3.3 V 27 C;
-slow ss 2.5 V -20 C; fast ff 3.6 V 85 C. The present blocks were put together on 2026-12-25. "CI" is the
-finished items of the CI run on a clean clone of commit 89debe9 (`.ci/run`, `signoff run
-signoff/mitrimbuffer.toml`), which had not finished when these lines were written; the bias block's
-core and output devices were made four times larger after that commit (same nominal currents, half
-the mismatch), so those figures are of the smaller bias. "sim" is a single `signoff sim
-signoff/mitrimbuffer.toml BENCH --corner C` run (nominal devices unless seeds are named); "sim, 4x
-bias" is one of the present commit. A blank is a figure not yet read from a run of the present blocks.
+Every figure below is from the CI run on a clean clone of commit 2cea1a1 (`.ci/run`, 2026-12-25,
+2816 s on 8 cores: `signoff run signoff/mitrimbuffer.toml`, then `signoff run signoff/ota.toml`),
+unless the run column says otherwise. Corners: tt 3.3 V 27 C; slow ss 2.5 V -20 C (res, cap wcs);
+fast ff 3.6 V 85 C (res, cap bcs). "extracted OTA" means the OTA core simulated from its drawn
+layout's extraction (build/layout/ota.gds, capacitance of the wiring included) with every other
+block from its schematic; signoff prints such a row as "met on the schematic", since the other
+blocks have no layout. Where a row runs seeds or ramps, the cell gives the range over them.
+Verdicts: mitrimbuffer SIGNOFF OPEN (all that fails is in signoff/pending), ota SIGNOFF PASS.
 
-| row | figure | limit | tt | slow | fast | run |
+| row | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
-| buffer_tt, buffer | startup.err_mv, 10 nF, whole buffer with its logic | <= 1 mV | 0.037 | | 0.052 | CI |
-| t_ready | startup.t_ready_ms (nominal here; the row runs 2 seeds x 100 us and 1 ms ramps) | <= 1.2 ms | 0.80 | | 0.77 | CI |
-| pm | loop.pm_deg, 1 nF / 10 nF | >= 50 deg | 66.5 / 68.8 | 67.2 / 73.4 | 65.6 / 65.8 | CI |
-| gain | gain.adc_db, 60 kOhm load | >= 95 dB | | 124.3 | | sim |
-| vos_cal | cal.vos_abs_mv, 1 nF, seeds 1-2, 100 us and 1 ms ramps | <= 0.5 mV | 0.022-0.062 | 0.028 (1 of 4 read) | 0.015-0.103 (100 us) | CI |
-| iq | cal.iq_ua; seeds 1-2 at tt for the spread | <= 60 uA | 47.0, 58.9 (seeds) | | | CI |
-| iq_seeds | iqrun.iq_ua, seeds 1-10 (nominal 51.3) | <= 60 uA | 47.9-59.6 | | | sim, 4x bias |
-| bias_start | biasup.t_bias_us, 1 us / 1 ms ramps | <= 100 us | | 1.92 / 0 | | sim, 4x bias |
-| trim_step | trim.step_max_mv | <= 0.25 mV | 0.164 | | | sim |
-| trim_tempco | tempco.vos_max_mv, 27 C code held at -20 C and 85 C | <= 0.5 mV | 0.040 | | | sim |
-| por_vcore | porvcore.vcore_release_v | 0.95-1.07 V | 1.019 | 1.022 | 1.017 | sim, before the OTA and DAC of this commit (the bench holds neither) |
-| cmp_referred | cmpoff.vos_in_uv | <= 50 uV | | | | pending (tool): the comparator's transient stops at a decision |
+| buffer_tt, buffer, t_ready | startup.err_mv / t_ready_ms, 10 nF, nominal and seeds 1-2 at 100 us and 1 ms ramps | <= 1 mV / <= 1.2 ms | 0.037-0.134 / 0.798-0.860 | 0.017-0.073 / 0.737-0.806 | 0.040-0.113 / 0.764-0.825 | extracted OTA |
+| vos_cal | cal.vos_abs_mv, 1 nF, seeds 1-2, 100 us and 1 ms ramps | <= 0.5 mV | 0.037-0.134 | 0.019-0.073 | 0.040-0.113 (3 of 4 runs; pending, tool: see below) | extracted OTA |
+| iq | cal.iq_ua, nominal (seeds 1-2: 50.0, 54.6) | <= 60 uA (tt) | 51.3 | 38.3-42.7 (seeds) | 66.1-70.8 (seeds) | extracted OTA |
+| pm | loop.pm_deg, 1 nF / 10 nF | >= 50 deg | 63.7 / 68.7 | 64.5 / 73.3 | 62.9 / 65.8 | extracted OTA |
+| ota_pm | otaloop.pm_deg, the drawn OTA alone, 1 nF / 10 nF | >= 50 deg | 63.5 / 68.6 | 62.7 / 70.3 | 64.0 / 66.6 | extracted OTA (signoff/ota.toml) |
+| gain | gain.adc_db, 60 kOhm load (M13 at 15.5 / 7.4 / 26.7 uA) | >= 95 dB | 132.4 | 124.2 | 120.1 | extracted OTA |
+| t_settle | step.t_settle_us, 0.2 V steps, 10 nF | <= 800 us | 93.0 | 150.7 | 64.7 | extracted OTA |
+| noise | noise.vn_uvrms, 1 Hz-1 kHz, 10 nF, .noise | <= 10 uVrms | 6.72 | 6.20 | 7.40 | extracted OTA |
+| psrr (stretch) | psrr.psrr50_db | >= 60 dB | 91.6 | 93.8 | 86.2 | extracted OTA |
+| slew (stretch) | step.slew_vus, sustained (boost apart: 10.3 / 8.7 / 11.5 mV/us) | >= 10 mV/us | 5.6 | 4.1 | 7.8 | extracted OTA, missed |
+| trim_step, trim_step_seeds | trim.step_max_mv, nominal and 10 seeds | <= 0.25 mV | 0.158-0.204 | 0.156-0.210 | 0.163-0.201 | extracted OTA |
+| trim_range (stretch), vos_raw | trim.range_mv; mismatch.vos_mv sigma of 30 seeds | goal trim_cover >= 4 | 9.68-10.69; sigma 0.514 mV | 9.48-10.70 | 9.99-10.84 | trim_cover 19.8 |
+| trim_tempco | tempco.vos_max_mv, 27 C code held at -20 C and 85 C, 5 seeds | <= 0.5 mV | 0.011-0.058 | 0.025-0.074 | 0.014-0.051 | extracted OTA |
+| iq_seeds | iqrun.iq_ua, 10 seeds (and slow's 10 for m13_floor) | <= 60 uA (tt) | 47.3-58.5 | 36.1-46.4 | | extracted OTA |
+| m13_floor | iqrun.i_m13_ua, 10 seeds | >= 2 uA (slow) | 12.1-22.1 | 4.26-13.5 | | extracted OTA |
+| bias_start | biasup.t_bias_us, 1 us / 1 ms ramps | <= 100 us | 1.83 / 0 | 1.93 / 0 | 1.79 / 0 | schematic (no OTA in it) |
+| por_vcore | porvcore.vcore_release_v | 0.95-1.07 V | 1.019 | 1.021 | 1.017 | schematic (no OTA in it) |
+| cmp_referred | cmpoff.vos_in_uv, seeds 1-2 | <= 50 uV | 0.002-0.003 | 222.8 (seed 1); seed 2 stopped | 0.002-0.006 | extracted OTA; pending, see below |
 | model_settle, logic_bench, logic_reset_x, flow_* | | | | | | not built |
 
-Rows not in the table (vos_cal, t_settle, noise, psrr, slew, bias_start, vos_raw, trim_range,
-trim_step_seeds, m13_floor) have no figure from the present blocks yet: their runs are part of the
-unfinished CI run. The last finished CI run (first cut, 46 minutes) and single runs of this
-session's intermediate steps are in the review table and the design notes.
+Not met or not run, each with its reason in signoff/pending: cmp_referred (at slow the bench's
+servo left n2 off vref_cal, so the gain to n2 read 37 dB and the referred offset 222.8 uV; seed 2
+stopped in its operating point; tool: the comparator's transient stalls, tests/cases/cmpoff_stall);
+vos_cal at fast, 1 ms ramp, seed 2 (tool: d_cosim's Icarus shim reports "time reversal" at a clock
+edge and signoff voids the run, which printed 0.1125 mV; tests/cases/cal_reversal); the slew
+stretch row; CI's time, 47 minutes against the 25 aimed at (design review T7). Crossed corners
+(slow-cold, fast-hot at 2.5 V, passives against transistors) are in sweeps/crossings.txt, from the
+schematic OTA with its estimated wire loads (commit e2cc82e). The OTA core: DRC zero violations,
+LVS 56 devices and 12 ports matched, 22,043 um^2, LU.b worst 16.26 um from a tie (layout/README.md,
+doc/ota_layout.png).
 
 ## Port contract
 
@@ -89,19 +98,21 @@ does exactly that (`make clock-gated`).
 ## Use
 
 Needs: ngspice 45 with d_cosim and Icarus Verilog's libvvp (ivlng), Icarus Verilog 13, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off tool. The
+SG13G2 kit under `$PDK_ROOT`, Magic and Netgen (for the sign-off's extraction and LVS), Python 3 with
+venv (the Makefile installs pytest, klayout and psutil from PyPI into build/venv), and `signoff`, the
+project's sign-off tool. The
 last line that `signoff run` prints is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
 means that everything that failed is on the list in signoff/pending.
 
     make startup     # the main job: one run of the whole buffer powering up and calibrating with its
                      # logic, tt, 10 nF; it prints its figures and how long it took
-    make test        # the project's own tests: the SAR's self-check, scripts/op_nodes.py's and
-                     # scripts/rulecheck.py's tests
+    make test        # the project's own tests: the SAR's self-check, the tests of
+                     # scripts/op_nodes.py, scripts/rulecheck.py and benches/devices.py
     make layout      # the OTA core's GDS (build/layout/ota.gds) and its LU.b and wide-metal checks
     make signoff     # signoff run signoff/mitrimbuffer.toml: every row at every corner
-    .ci/run          # what CI runs: build, tests, sign-off of each configuration, the pending list
-                     # (the first cut's run took 46 minutes on 8 cores; the run of the present
-                     # blocks took longer than the 25 minutes aimed at, see the review table, T7)
+    .ci/run          # what CI runs: build, tests, the layout, sign-off of each configuration, the
+                     # pending list (47 minutes on 8 cores for commit 2cea1a1; 25 are aimed at,
+                     # see the review table, T7)
 
 Longer recorded runs, not in CI, whose results are kept in sweeps/*.txt and quoted in the review
 table: `make vcore-late`, `make vcore-dip`, `make vcore-window`, `make clock-gated`, `make
@@ -114,11 +125,11 @@ sweeps/crossings.txt).
 |---|---|
 | circuits/ | one block a file (bias, por, ota, trimdac, comparator, inmux, levelup, leveldn); mitrimbuffer_analog.spice, the analog level with its control ports; mitrimbuffer.spice, the whole buffer with its logic through d_cosim |
 | rtl/ | sar_cal.sv, the calibration sequence; cal_logic.sv, its wrapper for d_cosim |
-| benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), and the project's (iqrun, porvcore, tempco, and otaloop for the drawn core, run by otaloop.py); devices.py, which runs gain and iqrun with their device probes summed over the extracted fingers; run_mode.inc, op_guard.inc and op_nodes.inc (written by scripts/op_nodes.py), included by the small-signal benches |
+| benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), and the project's (iqrun, porvcore, tempco, and otaloop for the drawn core, run by otaloop.py); devices.py, which runs gain and iqrun with their device probes summed over the extracted fingers; run_mode.inc, op_guard.inc and op_nodes.inc (written by scripts/op_nodes.py), included by the small-signal benches; clock.inc, the clock and step control of startup and cal |
 | layout/ | the OTA core's layout script (make layout), its picture script and README (floorplan, figures); the picture is doc/ota_layout.png |
 | sweeps/ | the recorded runs named above |
 | signoff/ | the configurations (mitrimbuffer.toml; ota.toml, the drawn core alone), the equal copies of the locked limits, the pending list |
-| tests/ | the SAR's self-check, op_nodes.py's tests, planted faults (tests/faults), kept simulator cases (tests/cases) |
+| tests/ | the SAR's self-check, the scripts' tests, planted faults (tests/faults), kept simulator cases (tests/cases: cmpoff_stall, cal_reversal) |
 | scripts/ | op_nodes.py, which writes benches/op_nodes.inc from circuits/; rulecheck.py, LU.b and the wide-metal spacing on a GDS |
 | design/notes.md | each design failure met: symptom, cause, fix |
 | doc/design_review.rst | the review table: every finding of every review round, its fix, run and state |
