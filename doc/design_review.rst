@@ -199,6 +199,17 @@ single benches (one corner each). Each finding names the run that showed it.
      - This table is the one table; benches/run_mode.inc and benches/op_guard.inc are included.
      - this file; the benches
      - Fixed; the clock and step control of the two whole-buffer benches is one include too (benches/clock.inc).
+
+Recorded runs
+-------------
+
+The make targets below are too long for CI. Each writes its result to sweeps/ with the command that
+made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
    * - target
      - corner
      - result (the files sweeps/NAME.txt)
