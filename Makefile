@@ -6,7 +6,7 @@ SWEEPS    := sweeps/mitrimbuffer-sweeps.toml
 IVERILOG  ?= iverilog
 RTL       := rtl/cal_logic.sv rtl/sar_cal.sv
 
-.PHONY: all rtl test layout layout-png startup signoff vcore-late vcore-dip vcore-window half-wait clock-gated sweeps crossings clean
+.PHONY: all rtl test logic flow layout layout-png startup signoff vcore-late vcore-dip vcore-window half-wait clock-gated sweeps crossings clean
 
 all: rtl
 
@@ -36,10 +36,19 @@ $(VENV):
 	build/venv/bin/pip install -q pytest klayout psutil
 	touch $@
 
-test: build/tests/sar_cal_tb.vvp $(VENV)
+test: build/tests/sar_cal_tb.vvp $(VENV) logic
 	vvp -n $< | tee build/tests/sar_cal_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/tests/sar_cal_tb.log
 	build/venv/bin/pytest -q tests
+
+# The reset test in Icarus (the logic bench): output bits X or Z after reset, none allowed
+logic: $(RTL) tests/reset_tb.sv benches/logic.py
+	python3 benches/logic.py | tee build/logic.log
+	grep -q '^reset_unknowns = 0$$' build/logic.log
+
+# The logic through the stock OpenROAD flow, slow and fast corners, 5 % derate (outputs in build/flow/)
+flow: $(RTL) flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/figures.tcl flow/run.sh
+	sh flow/run.sh
 
 # The main job: the whole buffer powering up and calibrating at the typical corner, one run, 10 nF
 startup: rtl layout
