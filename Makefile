@@ -6,7 +6,7 @@ SWEEPS    := sweeps/mitrimbuffer-sweeps.toml
 IVERILOG  ?= iverilog
 RTL       := rtl/cal_logic.sv rtl/sar_cal.sv
 
-.PHONY: all rtl test logic flow layout layout-png startup signoff vcore-late vcore-dip vcore-window half-wait clock-gated sweeps crossings clean
+.PHONY: all rtl test logic flow layout layout-png datasheet-plots startup signoff vcore-late vcore-dip vcore-window half-wait clock-gated sweeps crossings clean
 
 all: rtl
 
@@ -25,15 +25,15 @@ build/tests/sar_cal_tb.vvp: tests/sar_cal_tb.sv rtl/sar_cal.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s sar_cal_tb $^
 
-# Python tools from PyPI: pytest, and klayout (the layout script, its picture and the rule checks)
-# with psutil, which the kit's PCell library imports
+# Python tools from PyPI: pytest, klayout (the layout script, its picture and the rule checks)
+# with psutil, which the kit's PCell library imports, and matplotlib (the datasheet's plots)
 # (the stamp names the packages, so a venv made before a package was added is made again)
 VENV_PY   := build/venv/bin/python
-VENV      := build/venv/pytest-klayout-psutil.stamp
+VENV      := build/venv/pytest-klayout-psutil-matplotlib.stamp
 $(VENV):
 	rm -rf build/venv
 	python3 -m venv build/venv
-	build/venv/bin/pip install -q pytest klayout psutil
+	build/venv/bin/pip install -q pytest klayout psutil matplotlib
 	touch $@
 
 test: build/tests/sar_cal_tb.vvp $(VENV) logic
@@ -112,6 +112,13 @@ build/layout/ota.gds: layout/ota.py circuits/ota.spice scripts/rulecheck.py $(VE
 
 layout-png: build/layout/ota.gds
 	PDK_ROOT=$${PDK_ROOT:-/opt/pdk} $(VENV_PY) layout/ota_png.py $< doc/ota_layout.png
+
+# THE DATASHEET'S PLOTS: doc/plots/{startup,loop,trim,step}.png from the curves that the benches
+# write into their run folders (startup.dat, loop.dat, trim.dat, step.dat), read from one sign-off
+# output folder (or several, one a bench): the typical corner's runs, each plot naming its run.
+RUN ?= build/signoff/mitrimbuffer
+datasheet-plots: $(VENV)
+	$(VENV_PY) scripts/datasheet_plots.py --out doc/plots $(RUN)
 
 clean:
 	rm -rf build

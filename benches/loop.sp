@@ -46,5 +46,13 @@ if f0 > 0
   echo "pm_deg = $&pm"
   echo "ugf_khz = $&ugf"
 end
+
+* CURVE FOR THE DATASHEET, after the figures: loop gain and phase against frequency, the 201
+* points of the sweep, into loop.dat in the run's folder (scripts/datasheet_plots.py)
+let gain_db = tmag
+let phase_deg = tph
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat gain_db phase_deg
 .endc
 .end

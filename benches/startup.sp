@@ -83,5 +83,39 @@ end
 echo "err_mv = $&err"
 echo "t_charge_us = $&tc"
 echo "t_ready_ms = $&tr"
+
+* CURVE FOR THE DATASHEET, after the figures, of a run that reached its end: VDDA, VIN, VOUT and
+* DONE every 5 us of a linear copy of the run, into startup.dat in the run's folder
+* (scripts/datasheet_plots.py)
+if aborted < 0.5
+  linearize v(vdda) v(vin) v(vout) v(done)
+  set lin = $curplot
+  setplot new
+  let dt = {$lin}.time[1] - {$lin}.time[0]
+  let stride = floor(5u/dt + 0.5)
+  if stride < 1
+    let stride = 1
+  end
+  let n = length({$lin}.time)
+  let m = floor((n - 1)/stride) + 1
+  let time = vector($&m)
+  let vdda = vector($&m)
+  let vin = vector($&m)
+  let vout = vector($&m)
+  let done = vector($&m)
+  let i = 0
+  while i < m
+    let time[i] = {$lin}.time[i*stride]
+    let vdda[i] = {$lin}.v(vdda)[i*stride]
+    let vin[i] = {$lin}.v(vin)[i*stride]
+    let vout[i] = {$lin}.v(vout)[i*stride]
+    let done[i] = {$lin}.v(done)[i*stride]
+    let i = i + 1
+  end
+  setscale time
+  set wr_singlescale
+  set wr_vecnames
+  wrdata startup.dat vdda vin vout done
+end
 .endc
 .end

@@ -86,5 +86,36 @@ echo "slew_vus = $&sl"
 echo "slew_fall_vus = $&sdn"
 echo "slew_rise_vus = $&sup"
 echo "slew_boost_vus = $&bl"
+
+* CURVE FOR THE DATASHEET, after the figures: VOUT and VIN of the 0.2 V steps (0 to 2.1 ms), every
+* 2 us of a linear copy of the run, into step.dat in the run's folder (scripts/datasheet_plots.py)
+linearize v(vout) v(vin)
+set lin = $curplot
+setplot new
+let dt = {$lin}.time[1] - {$lin}.time[0]
+let stride = floor(2u/dt + 0.5)
+if stride < 1
+  let stride = 1
+end
+let n = length({$lin}.time)
+let m = floor(2.1m/(stride*dt)) + 1
+let mmax = floor((n - 1)/stride) + 1
+if m > mmax
+  let m = mmax
+end
+let time = vector($&m)
+let vout = vector($&m)
+let vin = vector($&m)
+let i = 0
+while i < m
+  let time[i] = {$lin}.time[i*stride]
+  let vout[i] = {$lin}.v(vout)[i*stride]
+  let vin[i] = {$lin}.v(vin)[i*stride]
+  let i = i + 1
+end
+setscale time
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat vout vin
 .endc
 .end

@@ -94,5 +94,16 @@ echo "nonmonotonic_steps = $&nonmono"
 echo "vos_code0_mv = $&v0"
 echo "vos_code64_mv = $&v64"
 echo "vos_code127_mv = $&v127"
+
+* CURVE FOR THE DATASHEET, after the figures: the offset against the trim code, in a plot of its
+* own with the code as its scale, into trim.dat in the run's folder (scripts/datasheet_plots.py)
+set vosplot = $curplot
+setplot new
+let code = vector(128)
+let vos_mv = {$vosplot}.vos
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata trim.dat vos_mv
 .endc
 .end

@@ -99,7 +99,7 @@ does exactly that (`make clock-gated`).
 
 Needs: ngspice 45 with d_cosim and Icarus Verilog's libvvp (ivlng), Icarus Verilog 13, the IHP
 SG13G2 kit under `$PDK_ROOT`, Magic and Netgen (for the sign-off's extraction and LVS), Python 3 with
-venv (the Makefile installs pytest, klayout and psutil from PyPI into build/venv), and `signoff`, the
+venv (the Makefile installs pytest, klayout, psutil and matplotlib from PyPI into build/venv), and `signoff`, the
 project's sign-off tool. The
 last line that `signoff run` prints is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
 means that everything that failed is on the list in signoff/pending.
@@ -107,8 +107,12 @@ means that everything that failed is on the list in signoff/pending.
     make startup     # the main job: one run of the whole buffer powering up and calibrating with its
                      # logic, tt, 10 nF; it prints its figures and how long it took
     make test        # the project's own tests: the SAR's self-check, the tests of
-                     # scripts/op_nodes.py, scripts/rulecheck.py and benches/devices.py
+                     # scripts/op_nodes.py, scripts/rulecheck.py, scripts/datasheet_plots.py and
+                     # benches/devices.py
     make layout      # the OTA core's GDS (build/layout/ota.gds) and its LU.b and wide-metal checks
+    make datasheet-plots RUN=build/signoff/mitrimbuffer
+                     # doc/plots/*.png from the curves that startup, loop, trim and step write into
+                     # their run folders (typical corner), each plot naming its run
     make signoff     # signoff run signoff/mitrimbuffer.toml: every row at every corner
     .ci/run          # what CI runs: build, tests, the layout, sign-off of each configuration, the
                      # pending list (47 minutes on 8 cores for commit 2cea1a1; 25 are aimed at,
@@ -130,6 +134,6 @@ sweeps/crossings.txt).
 | sweeps/ | the recorded runs named above |
 | signoff/ | the configurations (mitrimbuffer.toml; ota.toml, the drawn core alone), the equal copies of the locked limits, the pending list |
 | tests/ | the SAR's self-check, the scripts' tests, planted faults (tests/faults), kept simulator cases (tests/cases: cmpoff_stall, cal_reversal) |
-| scripts/ | op_nodes.py, which writes benches/op_nodes.inc from circuits/; rulecheck.py, LU.b and the wide-metal spacing on a GDS |
+| scripts/ | op_nodes.py, which writes benches/op_nodes.inc from circuits/; rulecheck.py, LU.b and the wide-metal spacing on a GDS; datasheet_plots.py, the datasheet's plots (doc/plots) from a sign-off output folder |
 | design/notes.md | each design failure met: symptom, cause, fix |
 | doc/design_review.rst | the review table: every finding of every review round, its fix, run and state |
