@@ -129,11 +129,12 @@ sweeps/crossings.txt).
 |---|---|
 | circuits/ | one block a file (bias, por, ota, trimdac, comparator, inmux, levelup, leveldn); mitrimbuffer_analog.spice, the analog level with its control ports; mitrimbuffer.spice, the whole buffer with its logic through d_cosim |
 | rtl/ | sar_cal.sv, the calibration sequence; cal_logic.sv, its wrapper for d_cosim |
-| benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), and the project's (iqrun, porvcore, tempco, and otaloop for the drawn core, run by otaloop.py); devices.py, which runs gain and iqrun with their device probes summed over the extracted fingers; run_mode.inc, op_guard.inc and op_nodes.inc (written by scripts/op_nodes.py), included by the small-signal benches; clock.inc, the clock and step control of startup and cal |
+| benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), and the project's (iqrun, porvcore, tempco, and otaloop for the drawn core, run by otaloop.py); devices.py, which runs gain and iqrun with their device probes summed over the extracted fingers; run_mode.inc, op_guard.inc and op_nodes.inc (written by scripts/op_nodes.py), included by the small-signal benches; model.py, the model's command bench (model_trim.sp, model_out.sp, loop and iqrun give its parameters; model_step.sp runs its 0.2 V steps beside the transistors'); clock.inc, the clock and step control of startup and cal |
+| model/ | mitrimbuffer.va, the Verilog-A model of the analog level for OpenVAF (make model builds build/model/mitrimbuffer.osdi) |
 | layout/ | the OTA core's layout script (make layout), its picture script and README (floorplan, figures); the picture is doc/ota_layout.png |
 | sweeps/ | the recorded runs named above |
 | signoff/ | the configurations (mitrimbuffer.toml; ota.toml, the drawn core alone), the equal copies of the locked limits, the pending list |
 | tests/ | the SAR's self-check, the scripts' tests, planted faults (tests/faults), kept simulator cases (tests/cases: cmpoff_stall, cal_reversal) |
-| scripts/ | op_nodes.py, which writes benches/op_nodes.inc from circuits/; rulecheck.py, LU.b and the wide-metal spacing on a GDS; datasheet_plots.py, the datasheet's plots (doc/plots) from a sign-off output folder |
+| scripts/ | model_cal.py, the calibration on the model over many raw offsets (make model-cal, sweeps/model-cal.txt); op_nodes.py, which writes benches/op_nodes.inc from circuits/; rulecheck.py, LU.b and the wide-metal spacing on a GDS; datasheet_plots.py, the datasheet's plots (doc/plots) from a sign-off output folder |
 | design/notes.md | each design failure met: symptom, cause, fix |
 | doc/design_review.rst | the review table: every finding of every review round, its fix, run and state |

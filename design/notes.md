@@ -279,3 +279,35 @@ on VOUT was read only after the operating point. Fix: benches/op_guard.inc reads
 of the power-up first and gives the search only a circuit that holds its output; a bench whose guard
 fails prints its failing values and stops (gain at tt with the fault: adc_db -999; without: 132.4 dB,
 signoff sim gain --corner tt).
+
+**The model settled the rising 0.2 V step 21 % slower than the transistors (model_settle, limit 15 %).**
+Symptom: first cut of model/mitrimbuffer.va at tt (OTA extracted): rising step 112.8 us against the
+transistors' 93.0 us (21.3 %), falling 61.7 against 62.7 us. Cause: the high-gain path's state wound
+up without bound while the output slewed, and the model had neither the boost that Cm's charge gives
+M14 on a rising step (164 uA above the sustained 73.8 uA) nor M13's dead zone.
+Attempt 1: the boost as a raised source limit: 50 us (46 % fast), since the transistors release that
+charge after the output arrives. Attempt 2 (model alone against the saved transistor waveform): Cm's
+charge as the state, with n2's rails, and trimn moving at a fixed rate below the rail: rising 127.2 us
+(+37 %); the model used 1.32 V of trimn's range against the transistors' 0.57 V, so n2 left its rail
+45 us late. trimn takes the pair's excess over M4's sink, which reverses as soon as M14's demand drops
+below its sustained current; with that rate (srb (i14d - isrc) / ibst) the rising step read 89.3 us
+(-4.0 %), the falling one 68.8 us (+9.7 %). Attempt 3: n2's rate per volt of residual, derived from
+the loop's phase margin, was 4.10/us; measured in model_out's +-10 mV holds it is 3.61/us (poles the
+model lacks add phase): rising 96.6 us (+3.8 %), falling 68.0 us (+8.5 %), met.
+The first bench run of that model stopped at t = 0 of the power-up ("timestep too small", then
+"trouble with node vin"): the model's output started at 0 V, the 1.2 V residual saturated the pair's
+tanh and n2's rates and the equations went flat. Fix: `.nodeset v(vout_m)=1.2` in model_step.sp, and
+the state written as q - n2q so that a first guess of zero is the rest point.
+The falling edge's error sits in its tail: the transistors overshoot by 1.03 mV, just above the 1 mV
+settling band, the model by about 1.4 mV; the model lacks a 0.1-0.2 V shift of n2 that follows trimn.
+
+**A real clock pin through a stock input cell made the start-up run five times longer (clock_source).**
+Symptom: the start-up at tt, 100 us ramp (236 s, 22,159 time points with CLK in the logic's event
+domain) with CLK as an analog pin: a 1 ns-edge source through 2 kOhm and 20 fF into sg13g2_buf_1 on
+VCORE, its output through an adc_bridge into the logic, por_n and cmp through the same cells. With no
+load on the cells' outputs the run stopped at 294.5 us ("timestep too small") after 670 s; with 20 fF
+and 10 fF there it finished in 1159 s (100,403 points, 23,798 rejected) and failed (err 10.4 mV,
+t_ready 99); with 5 ns edges it was slower still. Cause, read from the time points of the first 300 us
+(d_clkB): about 45 points inside each 1 ns input edge, at 7-10 ps, where the cell switches, twice a
+period, and the restart after each corner: 150 points a microsecond against 17-38 with the event
+clock.
