@@ -311,3 +311,11 @@ t_ready 99); with 5 ns edges it was slower still. Cause, read from the time poin
 (d_clkB): about 45 points inside each 1 ns input edge, at 7-10 ps, where the cell switches, twice a
 period, and the restart after each corner: 150 points a microsecond against 17-38 with the event
 clock.
+
+**The logic took each edge of an analog clock twice (logic bench around the model).**
+Symptom: the first run of benches/logic_model.sp with the clock as an analog pin raised DONE at
+546 us instead of 901 us. Cause: the adc_bridge's band between in_low and in_high (0.45 V, 0.65 V)
+turns each edge into 0, X, 1, which the logic takes as two rising edges. Fix: the clock's bridge has
+one threshold, half the core rail, as a stock input cell has. Also met there: a pulse source altered
+to zero amplitude keeps its breakpoints, so after DONE the run still took 26 points a microsecond;
+the bench moves the stopped clock's first edge to 1 s instead.
