@@ -97,7 +97,10 @@ does exactly that (`make clock-gated`).
 
 ## Use
 
-Needs: ngspice 45 with d_cosim and Icarus Verilog's libvvp (ivlng), Icarus Verilog 13, the IHP
+The datasheet is doc/datasheet.md, with its plots in doc/plots.
+
+Needs: ngspice 45 with d_cosim and Icarus Verilog's libvvp (ivlng), Icarus Verilog 13, OpenVAF (the
+model), OpenROAD-flow-scripts with Yosys and OpenROAD (the logic's flow, under `$FLOW_HOME`), the IHP
 SG13G2 kit under `$PDK_ROOT`, Magic and Netgen (for the sign-off's extraction and LVS), Python 3 with
 venv (the Makefile installs pytest, klayout, psutil and matplotlib from PyPI into build/venv), and `signoff`, the
 project's sign-off tool. The
@@ -106,9 +109,12 @@ means that everything that failed is on the list in signoff/pending.
 
     make startup     # the main job: one run of the whole buffer powering up and calibrating with its
                      # logic, tt, 10 nF; it prints its figures and how long it took
-    make test        # the project's own tests: the SAR's self-check, the tests of
-                     # scripts/op_nodes.py, scripts/rulecheck.py, scripts/datasheet_plots.py and
-                     # benches/devices.py
+    make test        # the project's own tests: the SAR's self-check, the reset test in Icarus,
+                     # the tests of scripts/op_nodes.py, scripts/rulecheck.py,
+                     # scripts/datasheet_plots.py, benches/devices.py, benches/model.py and
+                     # benches/logic.py
+    make model       # the Verilog-A model for ngspice (build/model/mitrimbuffer.osdi)
+    make flow        # the logic through the stock OpenROAD flow, slow and fast, 5 % derate
     make layout      # the OTA core's GDS (build/layout/ota.gds) and its LU.b and wide-metal checks
     make datasheet-plots RUN=build/signoff/mitrimbuffer
                      # doc/plots/*.png from the curves that startup, loop, trim and step write into
@@ -120,7 +126,8 @@ means that everything that failed is on the list in signoff/pending.
 
 Longer recorded runs, not in CI, whose results are kept in sweeps/*.txt and quoted in the review
 table: `make vcore-late`, `make vcore-dip`, `make vcore-window`, `make clock-gated`, `make
-half-wait`, and `make crossings` (each block's shortest bench at four crossed corners,
+half-wait`, `make model-cal` (the calibration on the model over 301 raw offsets,
+sweeps/model-cal.txt), and `make crossings` (each block's shortest bench at four crossed corners,
 sweeps/crossings.txt).
 
 ## Files
@@ -129,12 +136,14 @@ sweeps/crossings.txt).
 |---|---|
 | circuits/ | one block a file (bias, por, ota, trimdac, comparator, inmux, levelup, leveldn); mitrimbuffer_analog.spice, the analog level with its control ports; mitrimbuffer.spice, the whole buffer with its logic through d_cosim |
 | rtl/ | sar_cal.sv, the calibration sequence; cal_logic.sv, its wrapper for d_cosim |
-| benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), and the project's (iqrun, porvcore, tempco, and otaloop for the drawn core, run by otaloop.py); devices.py, which runs gain and iqrun with their device probes summed over the extracted fingers; run_mode.inc, op_guard.inc and op_nodes.inc (written by scripts/op_nodes.py), included by the small-signal benches; model.py, the model's command bench (model_trim.sp, model_out.sp, loop and iqrun give its parameters; model_step.sp runs its 0.2 V steps beside the transistors'); clock.inc, the clock and step control of startup and cal |
+| flow/ | the logic's stock OpenROAD flow (config.mk, constraint.sdc, run.sh) and its figures (figures.tcl) |
+| benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), and the project's (iqrun, porvcore, tempco, and otaloop for the drawn core, run by otaloop.py); devices.py, which runs gain and iqrun with their device probes summed over the extracted fingers; run_mode.inc, op_guard.inc and op_nodes.inc (written by scripts/op_nodes.py), included by the small-signal benches; model.py, the model's command bench (model_trim.sp, model_out.sp, loop and iqrun give its parameters; model_step.sp runs its 0.2 V steps beside the transistors'); logic.py, the reset test and the self-checking bench around the model (logic_model.sp); clock.inc, the clock and step control of startup and cal |
 | model/ | mitrimbuffer.va, the Verilog-A model of the analog level for OpenVAF (make model builds build/model/mitrimbuffer.osdi) |
 | layout/ | the OTA core's layout script (make layout), its picture script and README (floorplan, figures); the picture is doc/ota_layout.png |
 | sweeps/ | the recorded runs named above |
 | signoff/ | the configurations (mitrimbuffer.toml; ota.toml, the drawn core alone), the equal copies of the locked limits, the pending list |
-| tests/ | the SAR's self-check, the scripts' tests, planted faults (tests/faults), kept simulator cases (tests/cases: cmpoff_stall, cal_reversal) |
+| tests/ | the SAR's self-check, the reset test (reset_tb.sv), the scripts' tests, planted faults (tests/faults), the logic bench's raw offsets (tests/cases/logic_offsets.txt) and kept simulator cases (tests/cases: cmpoff_stall, cal_reversal) |
 | scripts/ | model_cal.py, the calibration on the model over many raw offsets (make model-cal, sweeps/model-cal.txt); op_nodes.py, which writes benches/op_nodes.inc from circuits/; rulecheck.py, LU.b and the wide-metal spacing on a GDS; datasheet_plots.py, the datasheet's plots (doc/plots) from a sign-off output folder |
+| doc/ | the datasheet (datasheet.md), its plots (plots/, from scripts/datasheet_plots.py), the OTA's layout picture, the review table |
 | design/notes.md | each design failure met: symptom, cause, fix |
 | doc/design_review.rst | the review table: every finding of every review round, its fix, run and state |
