@@ -14,7 +14,7 @@ rsrc vsrc vin 10k
 .include "$ROOT/benches/clock.inc"
 
 * BUFFER AND LOAD
-xdut vdda vcore 0 vin vout clk done mitrimbuffer
+xdut vdda vcore 0 vin vout clk done mitrimbuffer_core
 resr vout vc 0.05
 cl vc 0 1n
 radc vout 0 60k

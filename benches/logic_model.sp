@@ -3,8 +3,9 @@ logic_model: the calibration logic in Icarus around the buffer's model, power-up
 * corner's header and netlist (the stock sg13g2_buf_1), the compiled model (pre_osdi) and its card
 * (.model mtb: the case's vos_raw, the trim steps w0..w6 that benches/model_trim.sp measured at the
 * same corner, every other parameter the model's own) in front.
-* The whole buffer's own level (circuits/mitrimbuffer.spice: the logic in d_cosim between adc bridges
-* and the stock core-rail buffers, with their estimated wire) with the model as its analog level.
+* The whole buffer as the chip sees it (circuits/mitrimbuffer.spice, subcircuit mitrimbuffer: the clock
+* pin's stock input cell, the logic in d_cosim, the stock core-rail buffers, with their estimated wire)
+* with the model as its analog level.
 .include "$ROOT/circuits/mitrimbuffer.spice"
 .subckt mitrimbuffer_analog vdda vcore vss vin vout fb t6 t5 t4 t3 t2 t1 t0 cal_n park_n cmp_ck cmp por_n
 nmodel vdda vcore vss vin vout fb t6 t5 t4 t3 t2 t1 t0 cal_n park_n cmp_ck cmp por_n mtb
@@ -20,15 +21,12 @@ vsrc vsrc 0 pwl(0 0 {tramp/2} 1.2)
 rsrc vsrc vin 10k
 
 * CLOCK PIN
-* 1 MHz at the core rail's level with 5 ns edges, through 1 kOhm and 20 um of wire into the logic's
-* input bridge. The bridge has one threshold, at half the rail, as a stock input cell has: a band
-* between in_low and in_high makes each edge 0-X-1, two edges to the logic (design notes). The clock
-* rises at 0.5 us + k us from the start (por holds the logic in reset meanwhile) and stops at DONE.
+* 1 MHz at the core rail's level with 5 ns edges, through 1 kOhm and 20 um of wire into the IP's clock
+* pin, the stock input cell. The clock rises at 0.5 us + k us from the start (por holds the logic in
+* reset meanwhile) and stops at DONE.
 vck ck_src 0 pulse(0 {vcore} 0.5u 5n 5n 495n 1u)
-rck ck_src clk_pin 1k
-cw_clk clk_pin 0 5f
-aclk [clk_pin] [clk] clk_in
-.model clk_in adc_bridge(in_low={vcore/2} in_high={vcore/2} rise_delay=0.1n fall_delay=0.1n)
+rck ck_src clk 1k
+cw_clk clk 0 5f
 
 * BUFFER AND LOAD: 10 nF through 0.05 Ohm, the ADC's 60 kOhm, DONE into a stock input
 xdut vdda vcore 0 vin vout clk done mitrimbuffer
@@ -41,7 +39,7 @@ cdone done 0 5f
 vstop tstop 0 {tramp+1.3m}
 rstop tstop 0 1meg
 .save v(tstop) v(vdda) v(vcore) v(vin) v(vout) v(done)
-+ v(xdut.t6) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
++ v(xdut.xcore.t6) v(xdut.xcore.t5) v(xdut.xcore.t4) v(xdut.xcore.t3) v(xdut.xcore.t2) v(xdut.xcore.t1) v(xdut.xcore.t0)
 .tran 0.5u {tramp+1.3m} 0 2u
 .control
 * At DONE the clock stops low, as the port contract lets the user stop it, and its breakpoints go
@@ -78,13 +76,13 @@ meas tran e_end avg e from=$&tw to=$&tend
 let e_mv = e_end*1e3
 echo "vos_end_mv = $&e_mv"
 * the trim lines at the end, at the stock buffers' outputs
-let lv6 = v(xdut.t6)[n-1]
-let lv5 = v(xdut.t5)[n-1]
-let lv4 = v(xdut.t4)[n-1]
-let lv3 = v(xdut.t3)[n-1]
-let lv2 = v(xdut.t2)[n-1]
-let lv1 = v(xdut.t1)[n-1]
-let lv0 = v(xdut.t0)[n-1]
+let lv6 = v(xdut.xcore.t6)[n-1]
+let lv5 = v(xdut.xcore.t5)[n-1]
+let lv4 = v(xdut.xcore.t4)[n-1]
+let lv3 = v(xdut.xcore.t3)[n-1]
+let lv2 = v(xdut.xcore.t2)[n-1]
+let lv1 = v(xdut.xcore.t1)[n-1]
+let lv0 = v(xdut.xcore.t0)[n-1]
 let vc_end = v(vcore)[n-1]
 echo "t6_v = $&lv6"
 echo "t5_v = $&lv5"

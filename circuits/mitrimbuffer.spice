@@ -1,9 +1,25 @@
 * WHOLE BUFFER WITH ITS CALIBRATION LOGIC
 * The logic runs in Icarus through d_cosim (model cal_logic, defined by the bench with the path of the
 * built image). Its outputs leave through stock core-rail buffers on vcore, so they carry the rail's
-* real levels and edges, and go dark with it. clk is an event-domain node: it feeds only the logic,
-* and an analog clock waveform would triple the run time of every whole-buffer bench.
+* real levels and edges, and go dark with it. mitrimbuffer is the IP as the chip sees it, its clock
+* pin a stock input cell. mitrimbuffer_core is the same without that cell, its clk an event-domain
+* node straight into the logic: the long whole-buffer benches (startup, cal and the sweeps) run it,
+* since the cell's two analog edges a period made such a run five times longer (design notes).
 .subckt mitrimbuffer vdda vcore vss vin vout clk done
+
+* CLOCK PIN
+* The stock input cell on the core rail, loaded by the logic's clock pins and 50 um of wire. Its
+* output enters the logic through one threshold at half the rail, as a cell's input has: a band
+* would make each edge 0-X-1, two edges to the logic.
+xi_clk clk_c clk vcore vss sg13g2_buf_1
+cw_clk_c clk_c vss 20f
+aclk_in [clk_c] [d_clk] cal_logic_clk
+.model cal_logic_clk adc_bridge(in_low={vcore/2} in_high={vcore/2} rise_delay=0.1n fall_delay=0.1n)
+xcore vdda vcore vss vin vout d_clk done mitrimbuffer_core
+.ends mitrimbuffer
+
+* THE SAME WITHOUT THE CLOCK PIN'S CELL, CLK IN THE LOGIC'S EVENT DOMAIN
+.subckt mitrimbuffer_core vdda vcore vss vin vout clk done
 
 xan vdda vcore vss vin vout vout t6 t5 t4 t3 t2 t1 t0 cal_n park_n cmp_ck cmp por_n mitrimbuffer_analog
 
@@ -45,4 +61,4 @@ cw_t0 t0 vss 20f
 cw_cal cal_n vss 20f
 cw_park park_n vss 20f
 cw_ck cmp_ck vss 20f
-.ends mitrimbuffer
+.ends mitrimbuffer_core

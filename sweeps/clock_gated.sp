@@ -28,7 +28,7 @@ agate [clk_free ~done_d] clk clk_and
 .model clk_and d_and(rise_delay=1n fall_delay=1n)
 
 * BUFFER AND LOAD
-xdut vdda vcore 0 vin vout clk done mitrimbuffer
+xdut vdda vcore 0 vin vout clk done mitrimbuffer_core
 resr vout vc 0.05
 cl vc 0 10n
 radc vout 0 60k

@@ -25,7 +25,7 @@ vbp bp 0 pulse(0 1 0.48u 1n 1n 0.248u 0.5u)
 rbp bp 0 1k
 
 * BUFFER AND LOAD
-xdut vdda vcore 0 vin vout clk done mitrimbuffer
+xdut vdda vcore 0 vin vout clk done mitrimbuffer_core
 resr vout vc 0.05
 cl vc 0 10n
 radc vout 0 60k

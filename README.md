@@ -86,7 +86,7 @@ doc/ota_layout.png).
 | vcore | supply | 1.08 V to 1.32 V, the logic's rail |
 | vin | input | the 1.2 V reference, 10 kOhm source; 2 pF inside |
 | vout | output | to the off-chip 1 nF to 10 nF (with its series resistance) and the ADC |
-| clk | input | 1 MHz. **It must run whenever DONE is low.** It may stop once DONE is high |
+| clk | input | 1 MHz on VCORE, into a stock input cell (sg13g2_buf_1). **It must run whenever DONE is low.** It may stop once DONE is high |
 | done | output | high once the offset is trimmed and VOUT has had its counted time to settle |
 
 por watches VDDA, VCORE, the bias and the input stage's headroom. When any of them is lost it parks
@@ -134,7 +134,7 @@ sweeps/crossings.txt).
 
 | where | what |
 |---|---|
-| circuits/ | one block a file (bias, por, ota, trimdac, comparator, inmux, levelup, leveldn); mitrimbuffer_analog.spice, the analog level with its control ports; mitrimbuffer.spice, the whole buffer with its logic through d_cosim |
+| circuits/ | one block a file (bias, por, ota, trimdac, comparator, inmux, levelup, leveldn); mitrimbuffer_analog.spice, the analog level with its control ports; mitrimbuffer.spice, the whole buffer with its logic through d_cosim (mitrimbuffer, with the clock pin's input cell; mitrimbuffer_core, without it, for the long whole-buffer benches) |
 | rtl/ | sar_cal.sv, the calibration sequence; cal_logic.sv, its wrapper for d_cosim |
 | flow/ | the logic's stock OpenROAD flow (config.mk, constraint.sdc, run.sh) and its figures (figures.tcl) |
 | benches/ | one ngspice deck a bench: the locked ones (loop, gain, step, noise, psrr, startup, cal, cmpoff, trim, mismatch, biasup), and the project's (iqrun, porvcore, tempco, and otaloop for the drawn core, run by otaloop.py); devices.py, which runs gain and iqrun with their device probes summed over the extracted fingers; run_mode.inc, op_guard.inc and op_nodes.inc (written by scripts/op_nodes.py), included by the small-signal benches; model.py, the model's command bench (model_trim.sp, model_out.sp, loop and iqrun give its parameters; model_step.sp runs its 0.2 V steps beside the transistors'); logic.py, the reset test and the self-checking bench around the model (logic_model.sp); clock.inc, the clock and step control of startup and cal |
