@@ -311,6 +311,14 @@ t_ready 99); with 5 ns edges it was slower still. Cause, read from the time poin
 (d_clkB): about 45 points inside each 1 ns input edge, at 7-10 ps, where the cell switches, twice a
 period, and the restart after each corner: 150 points a microsecond against 17-38 with the event
 clock.
+The wrong result came from the bridge's band (0.45 V to 0.65 V) behind the cell: each edge reached
+the logic as 0, X, 1, two rising edges (found in the logic bench, entry below).
+Fix, in part: the IP's netlist has the pin (circuits/mitrimbuffer.spice, subcircuit mitrimbuffer: the
+stock input cell, 20 fF on its output, one bridge threshold at half the rail), and the logic bench
+around the model drives it through 1 kOhm with 5 ns edges (about 2 minutes a case against 25 s with
+the clock straight into a bridge). The 28 whole-buffer runs of the locked rows run the same netlist
+without the cell (mitrimbuffer_core); at five times their run time they would take CI past its
+120 minutes. Open in signoff/pending (clock_source).
 
 **The logic took each edge of an analog clock twice (logic bench around the model).**
 Symptom: the first run of benches/logic_model.sp with the clock as an analog pin raised DONE at
