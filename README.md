@@ -36,21 +36,23 @@ stops its comparator clock. Devices: sg13_hv MOS, cap_cmim and rppd; logic: stoc
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit 2cea1a1 (`.ci/run`, 2026-12-25,
-2816 s on 8 cores: `signoff run signoff/mitrimbuffer.toml`, then `signoff run signoff/ota.toml`),
-unless the run column says otherwise. Corners: tt 3.3 V 27 C; slow ss 2.5 V -20 C (res, cap wcs);
-fast ff 3.6 V 85 C (res, cap bcs). "extracted OTA" means the OTA core simulated from its drawn
-layout's extraction (build/layout/ota.gds, capacitance of the wiring included) with every other
-block from its schematic; signoff prints such a row as "met on the schematic", since the other
-blocks have no layout. Where a row runs seeds or ramps, the cell gives the range over them.
-Verdicts: mitrimbuffer SIGNOFF OPEN (all that fails is in signoff/pending), ota SIGNOFF PASS.
+Every figure below is from the CI run on a clean clone of commit 72691c2 (`.ci/run`, 2026-12-25,
+3822 s on 8 cores with other simulations on the machine for most of it: `signoff run
+signoff/mitrimbuffer.toml`, then `signoff run signoff/ota.toml`), unless the run column says
+otherwise. Corners: tt 3.3 V 27 C; slow ss 2.5 V -20 C (res, cap wcs); fast ff 3.6 V 85 C (res,
+cap bcs). "extracted OTA" means the OTA core simulated from its drawn layout's extraction
+(build/layout/ota.gds, capacitance of the wiring included) with every other block from its
+schematic; signoff prints such a row as "met on the schematic", since the other blocks have no
+layout. Where a row runs seeds or ramps, the cell gives the range over them. Verdicts:
+mitrimbuffer SIGNOFF OPEN (all that fails is in signoff/pending; the four planted faults caught),
+ota SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the same figures as min, typ and max.
 
 | row | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
 | buffer_tt, buffer, t_ready | startup.err_mv / t_ready_ms, 10 nF, nominal and seeds 1-2 at 100 us and 1 ms ramps | <= 1 mV / <= 1.2 ms | 0.037-0.134 / 0.798-0.860 | 0.017-0.073 / 0.737-0.806 | 0.040-0.113 / 0.764-0.825 | extracted OTA |
 | vos_cal | cal.vos_abs_mv, 1 nF, seeds 1-2, 100 us and 1 ms ramps | <= 0.5 mV | 0.037-0.134 | 0.019-0.073 | 0.040-0.113 (3 of 4 runs; pending, tool: see below) | extracted OTA |
 | iq | cal.iq_ua, nominal (seeds 1-2: 50.0, 54.6) | <= 60 uA (tt) | 51.3 | 38.3-42.7 (seeds) | 66.1-70.8 (seeds) | extracted OTA |
-| pm | loop.pm_deg, 1 nF / 10 nF | >= 50 deg | 63.7 / 68.7 | 64.5 / 73.3 | 62.9 / 65.8 | extracted OTA |
+| pm | loop.pm_deg, 1 nF / 10 nF | >= 50 deg | 63.7 / 68.7 | 64.5 / 73.3 | 62.8 / 65.8 | extracted OTA |
 | ota_pm | otaloop.pm_deg, the drawn OTA alone, 1 nF / 10 nF | >= 50 deg | 63.5 / 68.6 | 62.7 / 70.3 | 64.0 / 66.6 | extracted OTA (signoff/ota.toml) |
 | gain | gain.adc_db, 60 kOhm load (M13 at 15.5 / 7.4 / 26.7 uA) | >= 95 dB | 132.4 | 124.2 | 120.1 | extracted OTA |
 | t_settle | step.t_settle_us, 0.2 V steps, 10 nF | <= 800 us | 93.0 | 150.7 | 64.7 | extracted OTA |
@@ -65,14 +67,18 @@ Verdicts: mitrimbuffer SIGNOFF OPEN (all that fails is in signoff/pending), ota 
 | bias_start | biasup.t_bias_us, 1 us / 1 ms ramps | <= 100 us | 1.83 / 0 | 1.93 / 0 | 1.79 / 0 | schematic (no OTA in it) |
 | por_vcore | porvcore.vcore_release_v | 0.95-1.07 V | 1.019 | 1.021 | 1.017 | schematic (no OTA in it) |
 | cmp_referred | cmpoff.vos_in_uv, seeds 1-2 | <= 50 uV | 0.002-0.003 | 222.8 (seed 1); seed 2 stopped | 0.002-0.006 | extracted OTA; pending, see below |
-| model_settle, logic_bench, logic_reset_x, flow_* | | | | | | not built |
+| model_settle | model.settle_err_pct, the 0.2 V steps at 10 nF (falling 68.01 against 62.73 us, rising 96.59 against 93.03 us) | <= 15 % (tt) | 8.41 | | | model against the extracted OTA |
+| logic_bench, logic_reset_x | logic.failures (seven raw offsets around the model, and the reset test) / logic.reset_unknowns | 0 / 0 (tt) | 0 / 0 | | | model with the RTL in Icarus; RTL |
+| flow_violations, flow_setup, flow_hold | flow.violations / setup_slack_ns / hold_slack_ns, worst of slow and fast, 5 % derate | 0 / >= 0 / >= 0 | 0 / 798.6 / 0.100 | | | the logic routed by the stock OpenROAD flow |
 
 Not met or not run, each with its reason in signoff/pending: cmp_referred (at slow the bench's
 servo left n2 off vref_cal, so the gain to n2 read 37 dB and the referred offset 222.8 uV; seed 2
 stopped in its operating point; tool: the comparator's transient stalls, tests/cases/cmpoff_stall);
 vos_cal at fast, 1 ms ramp, seed 2 (tool: d_cosim's Icarus shim reports "time reversal" at a clock
 edge and signoff voids the run, which printed 0.1125 mV; tests/cases/cal_reversal); the slew
-stretch row; CI's time, 47 minutes against the 25 aimed at (design review T7). Crossed corners
+stretch row; the clock pin in the whole-buffer runs on transistors, which take the clock in the
+logic's event domain (the pin is in the IP's netlist and the bench around the model drives it);
+CI's time, 64 minutes against the 25 aimed at (design review T7). Crossed corners
 (slow-cold, fast-hot at 2.5 V, passives against transistors) are in sweeps/crossings.txt, from the
 schematic OTA with its estimated wire loads (commit e2cc82e). The OTA core: DRC zero violations,
 LVS 56 devices and 12 ports matched, 22,043 um^2, LU.b worst 16.26 um from a tie (layout/README.md,
@@ -121,7 +127,7 @@ means that everything that failed is on the list in signoff/pending.
                      # their run folders (typical corner), each plot naming its run
     make signoff     # signoff run signoff/mitrimbuffer.toml: every row at every corner
     .ci/run          # what CI runs: build, tests, the layout, sign-off of each configuration, the
-                     # pending list (47 minutes on 8 cores for commit 2cea1a1; 25 are aimed at,
+                     # pending list (64 minutes on 8 cores for commit 72691c2; 25 are aimed at,
                      # see the review table, T7)
 
 Longer recorded runs, not in CI, whose results are kept in sweeps/*.txt and quoted in the review
