@@ -313,12 +313,16 @@ period, and the restart after each corner: 150 points a microsecond against 17-3
 clock.
 The wrong result came from the bridge's band (0.45 V to 0.65 V) behind the cell: each edge reached
 the logic as 0, X, 1, two rising edges (found in the logic bench, entry below).
+A fourth cut, with the single-threshold bridge, the breakpoint pair kept before each rising edge and
+the clock ended at its normal fall after DONE, gave the baseline's figures to the last digit at tt
+(err 0.0371907 mV, t_ready 0.799757 ms) in 1818 s against 236 s: 187,387 time points, 7.7 times
+as long.
 Fix, in part: the IP's netlist has the pin (circuits/mitrimbuffer.spice, subcircuit mitrimbuffer: the
 stock input cell, 20 fF on its output, one bridge threshold at half the rail), and the logic bench
 around the model drives it through 1 kOhm with 5 ns edges (about 2 minutes a case against 25 s with
 the clock straight into a bridge). The 28 whole-buffer runs of the locked rows run the same netlist
-without the cell (mitrimbuffer_core); at five times their run time they would take CI past its
-120 minutes. Open in signoff/pending (clock_source).
+without the cell (mitrimbuffer_core); at five to eight times their run time (171 CPU-minutes in the
+CI of 72691c2) they would take CI past its 120 minutes. Open in signoff/pending (clock_source).
 
 **The logic took each edge of an analog clock twice (logic bench around the model).**
 Symptom: the first run of benches/logic_model.sp with the clock as an analog pin raised DONE at
