@@ -192,7 +192,7 @@ single benches (one corner each). Each finding names the run that showed it.
      - make startup is one run at tt; the whole-buffer benches stop CLK after DONE as the port
        contract allows, and their breakpoints stop with the clock.
      - .ci/run's time on a clean clone
-     - make startup: one run at tt (0.80 ms to ready, 0.037 mV; 215 s with the OTA extracted, one run on a shared machine). CI: 4949 s before, 2816 s for 2cea1a1 (47 minutes; 352 CPU-minutes of simulation, of which start-up 88.5, calibration 77.2, cmpoff 44.9, trim 38.1, tempco 23.0), 3822 s for 72691c2 with the model, the logic bench and the flow (64 minutes, other simulations on the machine; 357 CPU-minutes, and 857 s of planted faults, two of them rerunning the 14-minute logic bench). Unmet against 25 minutes after three recorded attempts (design notes): pending, ci_time.
+     - make startup: one run at tt (0.80 ms to ready, 0.037 mV; 215 s with the OTA extracted, one run on a shared machine). CI: 4949 s before, 2816 s for 2cea1a1 (47 minutes; 352 CPU-minutes of simulation, of which start-up 88.5, calibration 77.2, cmpoff 44.9, trim 38.1, tempco 23.0), 3822 s for 72691c2 with the model, the logic bench and the flow (64 minutes, other simulations on the machine; 4422 s for 5334dd5 with two simulations beside it throughout; 357 CPU-minutes, and 857 s of planted faults, two of them rerunning the 14-minute logic bench). Unmet against 25 minutes after three recorded attempts (design notes): pending, ci_time.
    * - T8
      - Two review tables, and the run-mode lines and the operating-point guard copied into benches.
      - low

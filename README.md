@@ -39,7 +39,8 @@ stops its comparator clock. Devices: sg13_hv MOS, cap_cmim and rppd; logic: stoc
 Every figure below is from the CI run on a clean clone of commit 72691c2 (`.ci/run`, 2026-12-25,
 3822 s on 8 cores with other simulations on the machine for most of it: `signoff run
 signoff/mitrimbuffer.toml`, then `signoff run signoff/ota.toml`), unless the run column says
-otherwise. Corners: tt 3.3 V 27 C; slow ss 2.5 V -20 C (res, cap wcs); fast ff 3.6 V 85 C (res,
+otherwise. The CI of 5334dd5 (the same benches; 4422 s, two other simulations on the machine
+throughout) gave every row the same values and the same verdicts. Corners: tt 3.3 V 27 C; slow ss 2.5 V -20 C (res, cap wcs); fast ff 3.6 V 85 C (res,
 cap bcs). "extracted OTA" means the OTA core simulated from its drawn layout's extraction
 (build/layout/ota.gds, capacitance of the wiring included) with every other block from its
 schematic; signoff prints such a row as "met on the schematic", since the other blocks have no
