@@ -4,7 +4,7 @@
 * real levels and edges, and go dark with it. mitrimbuffer is the IP as the chip sees it, its clock
 * pin a stock input cell. mitrimbuffer_core is the same without that cell, its clk an event-domain
 * node straight into the logic: the long whole-buffer benches (startup, cal and the sweeps) run it,
-* since the cell's two analog edges a period made such a run five to eight times longer (design
+* since the cell's two analog edges a period made such a run eight to nine times longer (design
 * notes).
 .subckt mitrimbuffer vdda vcore vss vin vout clk done
 

@@ -316,12 +316,23 @@ the logic as 0, X, 1, two rising edges (found in the logic bench, entry below).
 A fourth cut, with the single-threshold bridge, the breakpoint pair kept before each rising edge and
 the clock ended at its normal fall after DONE, gave the baseline's figures to the last digit at tt
 (err 0.0371907 mV, t_ready 0.799757 ms) in 1818 s against 236 s: 187,387 time points, 7.7 times
-as long.
+as long. The same cut at slow and fast with the 1 ms ramp, run from the composed decks by hand since
+signoff's 30-minute limit stopped them: err 0.0169 / 0.0522 mV, t_ready 0.7396 / 0.8251 ms, in
+6015 s and 3194 s (303,947 and 306,950 points); the calibration at tt, 100 us ramp: 0.037191 mV in
+1691 s. No run of the pin reported a time reversal. Where the points go, on the clock path alone
+(source, cell, bridge, logic): 126-160 a period for source edges of 0.05-2 ns, falling edges of
+20-100 ns and 5-60 fF on the cell's output; each edge of the cell takes about 35 steps of 7-10 ps
+through its 150 ps output transition, set by the truncation error at reltol 1e-4, then about 17 to
+grow back (trtol 7 and itl4 100 changed nothing). Without the 1 ns pair before each rising edge the
+start-up at tt stopped 6.3 ns after a decision edge (327.5063 us, every node NaN in the last Newton
+iterate), also with impact ionisation off in copies of the model cards (diagnosis only); with the
+pair it finished, and as the steps after the edge are nearly the same either way, that may be
+chance. Only tt, slow 1 ms, fast 1 ms and the calibration at tt were run.
 Fix, in part: the IP's netlist has the pin (circuits/mitrimbuffer.spice, subcircuit mitrimbuffer: the
 stock input cell, 20 fF on its output, one bridge threshold at half the rail), and the logic bench
 around the model drives it through 1 kOhm with 5 ns edges (about 2 minutes a case against 25 s with
 the clock straight into a bridge). The 28 whole-buffer runs of the locked rows run the same netlist
-without the cell (mitrimbuffer_core); at five to eight times their run time (171 CPU-minutes in the
+without the cell (mitrimbuffer_core); at eight to nine times their run time (171 CPU-minutes in the
 CI of 72691c2) they would take CI past its 120 minutes. Open in signoff/pending (clock_source).
 
 **The logic took each edge of an analog clock twice (logic bench around the model).**

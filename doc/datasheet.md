@@ -191,5 +191,5 @@ Each of these is listed in signoff/pending with its reason and the attempts made
 - slew (stretch): 4.1-7.8 mV/us sustained, against 10 mV/us.
 - The clock pin: the IP's netlist has it (a stock input cell), and the bench around the model
   drives it, but the whole-buffer runs on transistors take the clock in the logic's event domain,
-  since the cell's analog edges made such a run five to eight times longer.
+  since the cell's analog edges made such a run eight to nine times longer.
 - CI's time is over the 25 minutes aimed at on 8 cores.
