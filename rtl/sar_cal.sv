@@ -8,7 +8,7 @@ module sar_cal #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       cmp,             // high: n2 above vref_cal, the code is still too low
+    input  logic       cmp,             // high: n2 below vref_cal, the code is still too low
     output logic [6:0] trim,
     output logic       cal,
     output logic       park,
