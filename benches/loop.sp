@@ -23,18 +23,23 @@ radc vout 0 60k
 if $opbad > 0
   echo "pm_deg = -999"
   echo "ugf_khz = 0"
+  echo "pm_noload_deg = -999"
   quit 0
 end
+
+* LOOP GAIN WITH THE ADC LOAD
 alter vi acmag=1
 alter ii acmag=0
 ac dec 20 0.01 100meg
+set ac_v = $curplot
 alter vi acmag=0
 alter ii acmag=1
 ac dec 20 0.01 100meg
-let ip1 = ac1.i(vi)
-let vp1 = ac1.v(fb)
-let ip2 = ac2.i(vi)
-let vp2 = ac2.v(fb)
+set ac_i = $curplot
+let ip1 = {$ac_v}.i(vi)
+let vp1 = {$ac_v}.v(fb)
+let ip2 = {$ac_i}.i(vi)
+let vp2 = {$ac_i}.v(fb)
 let tl = -1/(1-1/(2*(ip1*vp2-vp1*ip2)+vp1+ip2))
 let tmag = db(tl)
 let tph = 180/pi*cph(tl)
@@ -45,6 +50,9 @@ if f0 > 0
   let ugf = f0/1k
   echo "pm_deg = $&pm"
   echo "ugf_khz = $&ugf"
+* least phase below the crossover, at the handover doublet (printed, no row)
+  meas ac phmin min tph from=0.01 to=$&f0
+  echo "phmin_deg = $&phmin"
 end
 
 * CURVE FOR THE DATASHEET, after the figures: loop gain and phase against frequency, the 201
@@ -54,5 +62,39 @@ let phase_deg = tph
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat gain_db phase_deg
+
+* LOOP GAIN WITHOUT THE ADC LOAD
+* A duty-cycled ADC leaves the output unloaded between conversions. The operating point is solved
+* again from the loaded one (the nodesets), and held by the same 10 mV guard.
+alter radc = 1e12
+op
+if abs(v(vout)-v(vin)) > 10m
+  echo "pm_noload_deg = -999"
+  quit 0
+end
+alter vi acmag=1
+alter ii acmag=0
+ac dec 20 0.01 100meg
+set ac_v = $curplot
+alter vi acmag=0
+alter ii acmag=1
+ac dec 20 0.01 100meg
+set ac_i = $curplot
+let ip1 = {$ac_v}.i(vi)
+let vp1 = {$ac_v}.v(fb)
+let ip2 = {$ac_i}.i(vi)
+let vp2 = {$ac_i}.v(fb)
+let tl = -1/(1-1/(2*(ip1*vp2-vp1*ip2)+vp1+ip2))
+let tmag = db(tl)
+let tph = 180/pi*cph(tl)
+let f0 = 0
+meas ac f0 when tmag=0 fall=1
+if f0 > 0
+  meas ac ph0 find tph at=f0
+  let pm = 180 + ph0
+  echo "pm_noload_deg = $&pm"
+else
+  echo "pm_noload_deg = -999"
+end
 .endc
 .end

@@ -200,6 +200,72 @@ single benches (one corner each). Each finding names the run that showed it.
      - this file; the benches
      - Fixed; the clock and step control of the two whole-buffer benches is one include too (benches/clock.inc).
 
+Fourth round: the slew-rate enhancer and power-down plan
+--------------------------------------------------------
+
+The plan's section on the slew-rate enhancer and power-down was read with the built netlists for
+facts, and cases were worked by hand (nothing simulated). Neither part is built yet: each state below
+is "for the enhancer / power-down work", and the rows and cells they need stand in signoff/pending
+until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 15 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - U1
+     - A weak-inversion sense pair with its band edge at 20-40 mV pulls its output gate back with
+       about 0.1 uA on 1 uA of standby: a 0.5 mA output device (30-60 fC of gate) turns off in
+       0.3-0.7 us, gm t_off / CL = 0.9-2.1 at 1 nF against 0.3, and the two sections chatter.
+       Buying 100 ns with standby takes iq_seeds over 60 uA.
+     - high
+     - Drive sized from the slew row (150-300 uA at slow, gm at most 1.2 mS beyond the band);
+       t_off budgeted as gate charge over pull-back current (250 ns or less at slow); more drive only
+       by a class-B pull-back; standby 0.5 uA or less.
+     - the enhancer's bench (band edges, gate charge, t_off, opposite-section firings on a 1 nF step)
+     - For the enhancer / power-down work: not built.
+   * - U2
+     - Power-down removes por's bias but not its state: por never re-asserts, the logic leaves reset
+       two clocks after pd falls with the bias still off, and the MSB is decided on an unbiased OTA;
+       with the start-up left free a pull-up fights por's reset for 10-20 uA.
+     - high
+     - pd holds the start-up with a series switch, forces por's reset and empties its timer, pulls
+       mirror-fed nodes to their reset levels and turns the DAC's unit source off.
+     - the power-down current bench (each block's current); wakes at slow after short and long
+       power-downs and with VCORE at 0.9 V
+     - For the enhancer / power-down work: not built.
+   * - U3
+     - The CI budget cannot be reached with the levers the plan named: with the wake runs, the 1 nF
+       step and the enhancer's benches CI would take 380-400 CPU-minutes against 200.
+     - high
+     - A table per bench with its minutes, target and lever, summing to 200 or less (the plan's
+       "CI budget"); the logic faults aimed at the RTL self-check and the reset test; cmpoff cut;
+       one wake run a corner; the 1 nF step on the analog level.
+     - the README's table of CPU-minutes per bench from the last CI
+     - Taken up before the enhancer (V4 below); the wake runs, the 1 nF step and the enhancer's
+       benches are for the enhancer / power-down work.
+   * - U4
+     - pd read low without VCORE wakes the buffer in sleep: a chip that asserts pd and then switches
+       its core rail off draws about 17 uA for the whole sleep.
+     - high
+     - VCORE absent counts as power-down, through a latch on VDDA set by VDDA rising or VCORE
+       falling and cleared only by pd low with VCORE present.
+     - a wake case that drops VCORE during power-down
+     - For the enhancer / power-down work: not built.
+   * - U5
+     - The model leaves out the enhancer: on transistors it removes 20-35 us of slewing, so the
+       model's 0.2 V steps would be 24-42 % slow against the 15 % of model_settle.
+     - medium
+     - The model gains the enhancer (dead band, saturation current each side, turn-off) from the
+       enhancer's bench at the corner.
+     - model_settle row (model bench)
+     - For the enhancer / power-down work: not built.
+
 Recorded runs
 -------------
 
