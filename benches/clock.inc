@@ -17,6 +17,9 @@ agate [clk_free ~done_d] clk clk_and
 * only edge on which the logic's outputs move, restarts the analog step there, so the step that
 * reaches the edge is about 10 ns and is not rejected. One pair a period: a second pair before each
 * falling edge (where no output moves) doubled the run's time points and was not needed (design
-* notes). The benches take this source away once DONE is high, where CLK stops.
-vbp bp 0 pwl(0 0 0.48u 0 0.481u 1 1.48u 0) r=0.48u
+* notes). The pairs are needed only where the logic's outputs can move, so benches/clock_run.inc
+* switches this source between the pairs and a flat level with one corner every 20 us (ngspice
+* sets a source's next breakpoint only at its last one, so a flat level with no corner would leave
+* the pairs unscheduled once switched back).
+vbp bp 0 pwl(0 0 0.48u 0 20.48u 0) r=0.48u
 rbp bp 0 1k
