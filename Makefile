@@ -6,7 +6,7 @@ SWEEPS    := sweeps/mitrimbuffer-sweeps.toml
 IVERILOG  ?= iverilog
 RTL       := rtl/cal_logic.sv rtl/sar_cal.sv
 
-.PHONY: all rtl model model-cal test logic flow layout layout-png datasheet-plots startup signoff vcore-late vcore-dip vcore-window half-wait clock-gated sweeps crossings clean
+.PHONY: all rtl verilator model model-cal test logic flow layout layout-png datasheet-plots startup signoff vcore-late vcore-dip vcore-window half-wait clock-gated sweeps crossings clean
 
 all: rtl
 
@@ -20,6 +20,19 @@ build/rtl/cal_logic.vvp: $(RTL)
 build/rtl/cal_logic_half.vvp: $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s cal_logic -Pcal_logic.DECIDE_CLOCKS=16 $(RTL)
+
+# THE LOGIC IN VERILATOR for d_cosim (benches/cal_vl.sp): ngspice's vlnggen script verilates the
+# one-vector wrapper and links it with ngspice's shim; it names its output after the first *.v
+# argument, and with none (the sources are SystemVerilog) writes a bare ".so", renamed here.
+VL_RTL    := rtl/cal_logic_vl.sv $(RTL)
+verilator: build/verilator/cal_logic_vl.so
+
+build/verilator/cal_logic_vl.so: $(VL_RTL) Makefile
+	rm -rf build/verilator
+	mkdir -p build/verilator
+	cd build/verilator && ngspice -b vlnggen -- --top-module cal_logic_vl -Wno-WIDTHEXPAND $(addprefix ../../,$(VL_RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f build/verilator/.so || { cat build/verilator/vlnggen.log; exit 1; }
+	mv build/verilator/.so $@
 
 # THE VERILOG-A MODEL, compiled by OpenVAF for ngspice (osdi); written to a temporary name first
 OPENVAF   ?= openvaf
