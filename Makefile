@@ -6,7 +6,7 @@ SWEEPS    := sweeps/mitrimbuffer-sweeps.toml
 IVERILOG  ?= iverilog
 RTL       := rtl/cal_logic.sv rtl/sar_cal.sv
 
-.PHONY: all rtl verilator model model-cal test logic flow layout layout-png datasheet-plots startup signoff vcore-late vcore-dip vcore-window half-wait clock-gated sweeps crossings clean
+.PHONY: all rtl verilator verilator-check model model-cal test logic flow layout layout-png datasheet-plots startup signoff vcore-late vcore-dip vcore-window half-wait clock-gated sweeps crossings clean
 
 all: rtl
 
@@ -33,6 +33,16 @@ build/verilator/cal_logic_vl.so: $(VL_RTL) Makefile
 	cd build/verilator && ngspice -b vlnggen -- --top-module cal_logic_vl -Wno-WIDTHEXPAND $(addprefix ../../,$(VL_RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f build/verilator/.so || { cat build/verilator/vlnggen.log; exit 1; }
 	mv build/verilator/.so $@
+
+# The image alone against known answers (tests/cases/cal_vl_count): the comparator held high, then
+# low; the clock edges the logic counts equal the clock's own, no output lost, codes 127 and 0.
+verilator-check: build/verilator/cal_logic_vl.so
+	for c in cmp_high cmp_low; do \
+	  ( cd tests/cases/cal_vl_count && ngspice -b $$c.sp ) > build/verilator/$$c.log 2>&1 || exit 1; \
+	  grep -E '^(clk_edges_bench|clk_edges_logic|outputs_missed|trim_lv|done) = ' build/verilator/$$c.log \
+	    | diff - tests/cases/cal_vl_count/$$c.expected || exit 1; \
+	done
+	@echo "verilator-check: the Verilator image gives the known answers"
 
 # THE VERILOG-A MODEL, compiled by OpenVAF for ngspice (osdi); written to a temporary name first
 OPENVAF   ?= openvaf
