@@ -342,3 +342,50 @@ turns each edge into 0, X, 1, which the logic takes as two rising edges. Fix: th
 one threshold, half the core rail, as a stock input cell has. Also met there: a pulse source altered
 to zero amplitude keeps its breakpoints, so after DONE the run still took 26 points a microsecond;
 the bench moves the stopped clock's first edge to 1 s instead.
+
+## The calibration with the logic in Verilator (vos_cal at fast, 1 ms ramp, seed 2: fourth attempt)
+
+**The same calibration bench with the logic verilated, to see whether the voided run is Icarus's.**
+benches/cal_vl.sp is benches/cal.sp with mitrimbuffer_core_vl (circuits/mitrimbuffer_vl.spice): the
+same analog level, bridges, buffers and loads, the logic (rtl/sar_cal.sv through cal_logic) wrapped by
+rtl/cal_logic_vl.sv and built by ngspice's vlnggen (make verilator, build/verilator/cal_logic_vl.so).
+vlnggen orders ports by its own rules and its shim shifts an int, so the wrapper has one input vector
+(clk, rst_n, cmp, the eleven outputs read back) and one output vector (the eleven outputs, a 12-bit
+count of the clock edges the logic took and a 4-bit count of outputs that did not read back at the
+next edge), each under 32 bits. The counts leave with DONE only, so they add no output event before
+it. Verilator's shim keeps no time, so a rejected analog step that the logic had already taken raises
+no error there; the bench counts CLK's rising edges in its event history and prints both counts.
+make verilator-check runs the image alone against known answers (tests/cases/cal_vl_count: comparator
+held high, then low; 713 edges counted by both, no output lost, codes 127 and 0).
+Runs (signoff sim sweeps/cal-vl.toml cal_vl --samples 2, seeds 1 and 2; OTA extracted, other blocks
+from their schematics):
+- fast, tramp=1m, seed 2: vos_abs_mv 0.1125, iq_ua 70.7948, the figures the Icarus run printed before
+  signoff voided it; clock edges 1520 by the bench and 1520 by the logic, outputs missed 0. No "time
+  reversal", no ngspice error or warning line; d_cosim printed once "XSPICE time is behind vtime"
+  (XSPICE 1.03549788 ms, logic 1.035501 ms), the very edge and rollback of Icarus's reversal. Here it
+  did no harm: the counts show that no edge was taken twice and no output lost (in a two-state model
+  an edge sent again finds clk already high). signoff did not void the run. Seed 1: 0.0401008 mV, 66.0666 uA,
+  1520/1520, 0 missed, no message. 1319 s of CPU for the two (on a machine loaded with seven runs).
+- tt, tramp=100u: seed 1 0.0367249 mV, 49.9775 uA, 877/877 edges; seed 2 0.13388 mV, 54.5578 uA,
+  874/874; 0 missed. The Icarus cal bench at the same settings: 0.0367249 mV, 49.9775 uA and 0.13388
+  mV, 54.5578 uA, the same to the last digit. CPU: 781 s for the two Verilator runs, 1217 s for the
+  three Icarus runs (the two seeds and the nominal iq run).
+So the Verilator route gives vos_cal a value at fast, 1 ms, seed 2 (0.1125 mV, limit 0.5), and agrees
+with Icarus where both run; the row itself still runs the Icarus bench (benches/cal.sp).
+
+**vlnggen wrote its library as a bare ".so".** It names its output after the first argument ending in
+".v"; with only SystemVerilog sources the name is empty. make verilator renames it.
+
+**The first evaluation sent outputs out of reset, and d_cosim warned "output scheduled with
+impossible delay (-2e-12)" at 1 ns.** Cause: Verilator starts every register at zero and sees no
+negedge on a reset that is low from time 0, so until the first clock edge the logic sat in its zero
+state (trim_lv[6], cal_n and park_n high), not in reset. Fix: the wrapper holds its outputs at zero,
+the reset state and d_cosim's initial value, until the first clock edge, at which the reset (held by
+por) is taken.
+
+**With Verilator's --x-initial-edge the logic counted 714 clock edges against the clock's 713.**
+The option was tried to fire the reset's initial edge; it also fires a posedge of the clock at the
+first evaluation. Dropped; the edge count caught it.
+
+**The shim keeps its last outputs in a static array**, so two d_cosim instances loading the same
+library would share it: one instance a library (the benches have one).
