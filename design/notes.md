@@ -366,6 +366,8 @@ from their schematics):
   did no harm: the counts show that no edge was taken twice and no output lost (in a two-state model
   an edge sent again finds clk already high). signoff did not void the run. Seed 1: 0.0401008 mV, 66.0666 uA,
   1520/1520, 0 missed, no message. 1319 s of CPU for the two (on a machine loaded with seven runs).
+  The same composed deck with the Icarus logic put back (plain ngspice, by hand) still reports the
+  five reversals at 1.0355 ms and prints the same figures and 1520 edges, in 671 s of CPU.
 - tt, tramp=100u: seed 1 0.0367249 mV, 49.9775 uA, 877/877 edges; seed 2 0.13388 mV, 54.5578 uA,
   874/874; 0 missed. The Icarus cal bench at the same settings: 0.0367249 mV, 49.9775 uA and 0.13388
   mV, 54.5578 uA, the same to the last digit. CPU: 781 s for the two Verilator runs, 1217 s for the
