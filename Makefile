@@ -21,7 +21,7 @@ build/rtl/cal_logic_half.vvp: $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s cal_logic -Pcal_logic.DECIDE_CLOCKS=16 $(RTL)
 
-# THE LOGIC IN VERILATOR for d_cosim (benches/cal_vl.sp): ngspice's vlnggen script verilates the
+# THE LOGIC IN VERILATOR for d_cosim (the calibration bench, benches/cal.sp): ngspice's vlnggen script verilates the
 # one-vector wrapper and links it with ngspice's shim; it names its output after the first *.v
 # argument, and with none (the sources are SystemVerilog) writes a bare ".so", renamed here.
 VL_RTL    := rtl/cal_logic_vl.sv $(RTL)

@@ -1,7 +1,7 @@
-cal: power-up calibration of the whole buffer with its logic, 1 nF; offset and supply current after DONE
+cal: power-up calibration of the whole buffer with its logic (in Verilator), 1 nF; offset and supply current after DONE, and the clock edges the logic took against those of CLK
 .include "$ROOT/circuits/mitrimbuffer_analog.spice"
-.include "$ROOT/circuits/mitrimbuffer.spice"
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"]
+.include "$ROOT/circuits/mitrimbuffer_vl.spice"
+.model cal_logic_vl d_cosim simulation="$ROOT/build/verilator/cal_logic_vl.so"
 .param tramp=100u
 
 * SUPPLIES
@@ -14,7 +14,7 @@ rsrc vsrc vin 10k
 .include "$ROOT/benches/clock.inc"
 
 * BUFFER AND LOAD
-xdut vdda vcore 0 vin vout clk done mitrimbuffer_core
+xdut vdda vcore 0 vin vout clk done mitrimbuffer_core_vl
 resr vout vc 0.05
 cl vc 0 1n
 radc vout 0 60k
@@ -55,5 +55,35 @@ if aborted > 0
 end
 echo "vos_abs_mv = $&vos"
 echo "iq_ua = $&iq"
+* CLOCK EDGES: rising edges of CLK in its event history, against the logic's own count and its
+* outputs that did not read back (both leave the logic with DONE, zero without it)
+let nc = length(clk)
+let ck = clk
+let rises = (ck[1,nc-1] gt 0.75) & (ck[0,nc-2] lt 0.25)
+let edges_bench = mean(rises)*(nc-1)
+let edges_logic = 0
+let k = 0
+foreach b xdut.d_e0 xdut.d_e1 xdut.d_e2 xdut.d_e3 xdut.d_e4 xdut.d_e5 xdut.d_e6 xdut.d_e7 xdut.d_e8 xdut.d_e9 xdut.d_e10 xdut.d_e11
+  let bv = $b
+  let edges_logic = edges_logic + bv[length(bv)-1]*2^k
+  let k = k + 1
+end
+let missed = 0
+let k = 0
+foreach b xdut.d_m0 xdut.d_m1 xdut.d_m2 xdut.d_m3
+  let bv = $b
+  let missed = missed + bv[length(bv)-1]*2^k
+  let k = k + 1
+end
+echo "clk_edges_bench = $&edges_bench"
+echo "clk_edges_logic = $&edges_logic"
+echo "outputs_missed = $&missed"
+* Edges taken twice or lost, and outputs that did not reach the circuit: zero in a sound run. Without
+* DONE the counts never left the logic, and the figure is printed so that it fails.
+let edge_faults = abs(edges_bench - edges_logic) + missed
+if dmax < 0.6 | aborted > 0
+  let edge_faults = 999
+end
+echo "edge_faults = $&edge_faults"
 .endc
 .end

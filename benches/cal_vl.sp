@@ -1,89 +1,0 @@
-cal_vl: the calibration bench with the logic in Verilator; offset, supply current, and the clock edges the logic took against those of CLK
-.include "$ROOT/circuits/mitrimbuffer_analog.spice"
-.include "$ROOT/circuits/mitrimbuffer_vl.spice"
-.model cal_logic_vl d_cosim simulation="$ROOT/build/verilator/cal_logic_vl.so"
-.param tramp=100u
-
-* SUPPLIES
-* VCORE ramps with VDDA. VIN comes from a bandgap that is up by mid-ramp.
-vdd vdda 0 pwl(0 0 {tramp} {vdd})
-vcc vcore 0 pwl(0 0 {tramp} {vcore})
-vsrc vsrc 0 pwl(0 0 {tramp/2} 1.2)
-rsrc vsrc vin 10k
-
-.include "$ROOT/benches/clock.inc"
-
-* BUFFER AND LOAD
-xdut vdda vcore 0 vin vout clk done mitrimbuffer_core_vl
-resr vout vc 0.05
-cl vc 0 1n
-radc vout 0 60k
-cdone done 0 10f
-
-* END OF THE RUN, read back so that an aborted run prints failing figures, never partial ones
-vstop tstop 0 {tramp+1.4m}
-rstop tstop 0 1meg
-.save v(tstop) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
-* Steps of up to 2 us once the clock has stopped; until then the clock's breakpoints set them.
-.tran 0.5u {tramp+1.4m} 0 2u
-.control
-* At DONE the clock stops (clock.inc): its breakpoints go, and the run goes on to the end.
-stop when v(done) > 0.6
-run
-if v(done)[length(time)-1] > 0.6 & time[length(time)-1] < 0.999*v(tstop)[0]
-  delete all
-  alter @vbp[pwl] = [ 0 0 1 0 ]
-  resume
-end
-let tfin = v(tstop)[0]
-let aborted = 0
-if time[length(time)-1] < 0.999*tfin
-  let aborted = 1
-end
-let tend = time[length(time)-1]
-let e = abs(v(vout)-v(vin))
-let tw = tend - 20u
-meas tran e_end avg e from=$&tw to=$&tend
-let vos = e_end*1e3
-let dmax = vecmax(v(done))
-* Without DONE the calibration never finished: the figures are printed so that they fail.
-if dmax < 0.6
-  let vos = 99
-end
-let tq = tend - 50u
-meas tran i_end avg i(vdd) from=$&tq to=$&tend
-let iq = -i_end*1e6
-if dmax < 0.6
-  let iq = 999
-end
-if aborted > 0
-  let vos = 99
-  let iq = 999
-end
-echo "vos_abs_mv = $&vos"
-echo "iq_ua = $&iq"
-* CLOCK EDGES: rising edges of CLK in its event history, against the logic's own count and its
-* outputs that did not read back (both leave the logic with DONE, zero without it)
-let nc = length(clk)
-let ck = clk
-let rises = (ck[1,nc-1] gt 0.75) & (ck[0,nc-2] lt 0.25)
-let edges_bench = mean(rises)*(nc-1)
-let edges_logic = 0
-let k = 0
-foreach b xdut.d_e0 xdut.d_e1 xdut.d_e2 xdut.d_e3 xdut.d_e4 xdut.d_e5 xdut.d_e6 xdut.d_e7 xdut.d_e8 xdut.d_e9 xdut.d_e10 xdut.d_e11
-  let bv = $b
-  let edges_logic = edges_logic + bv[length(bv)-1]*2^k
-  let k = k + 1
-end
-let missed = 0
-let k = 0
-foreach b xdut.d_m0 xdut.d_m1 xdut.d_m2 xdut.d_m3
-  let bv = $b
-  let missed = missed + bv[length(bv)-1]*2^k
-  let k = k + 1
-end
-echo "clk_edges_bench = $&edges_bench"
-echo "clk_edges_logic = $&edges_logic"
-echo "outputs_missed = $&missed"
-.endc
-.end

@@ -346,7 +346,7 @@ the bench moves the stopped clock's first edge to 1 s instead.
 ## The calibration with the logic in Verilator (vos_cal at fast, 1 ms ramp, seed 2: fourth attempt)
 
 **The same calibration bench with the logic verilated, to see whether the voided run is Icarus's.**
-benches/cal_vl.sp is benches/cal.sp with mitrimbuffer_core_vl (circuits/mitrimbuffer_vl.spice): the
+The bench was benches/cal.sp with mitrimbuffer_core_vl (circuits/mitrimbuffer_vl.spice): the
 same analog level, bridges, buffers and loads, the logic (rtl/sar_cal.sv through cal_logic) wrapped by
 rtl/cal_logic_vl.sv and built by ngspice's vlnggen (make verilator, build/verilator/cal_logic_vl.so).
 vlnggen orders ports by its own rules and its shim shifts an int, so the wrapper has one input vector
@@ -357,7 +357,7 @@ it. Verilator's shim keeps no time, so a rejected analog step that the logic had
 no error there; the bench counts CLK's rising edges in its event history and prints both counts.
 make verilator-check runs the image alone against known answers (tests/cases/cal_vl_count: comparator
 held high, then low; 713 edges counted by both, no output lost, codes 127 and 0).
-Runs (signoff sim sweeps/cal-vl.toml cal_vl --samples 2, seeds 1 and 2; OTA extracted, other blocks
+Runs (the bench in a configuration of its own, --samples 2, seeds 1 and 2; OTA extracted, other blocks
 from their schematics):
 - fast, tramp=1m, seed 2: vos_abs_mv 0.1125, iq_ua 70.7948, the figures the Icarus run printed before
   signoff voided it; clock edges 1520 by the bench and 1520 by the logic, outputs missed 0. No "time
@@ -373,7 +373,10 @@ from their schematics):
   mV, 54.5578 uA, the same to the last digit. CPU: 781 s for the two Verilator runs, 1217 s for the
   three Icarus runs (the two seeds and the nominal iq run).
 So the Verilator route gives vos_cal a value at fast, 1 ms, seed 2 (0.1125 mV, limit 0.5), and agrees
-with Icarus where both run; the row itself still runs the Icarus bench (benches/cal.sp).
+with Icarus where both run. Fix: the calibration bench (benches/cal.sp, rows vos_cal and iq) runs the
+logic in Verilator, prints both edge counts and the outputs missed, and its figure edge_faults (the
+counts' difference plus the outputs missed) is held at 0 by the project's row cal_edges on every run
+of vos_cal. The start-up bench keeps Icarus, where no run has reported a reversal.
 
 **vlnggen wrote its library as a bare ".so".** It names its output after the first argument ending in
 ".v"; with only SystemVerilog sources the name is empty. make verilator renames it.
