@@ -22,7 +22,7 @@ radc vout 0 60k
 * Codes 0 to 127 stepped in time, {tcode} each, after a lead of {tlead}, at the shifters' output
 * levels (the rails), exactly as in the trim bench. The code kept is the one whose offset is
 * nearest zero, which is what the calibration's search converges to.
-.param tcode=10u tedge=100n tlead=350u
+.param tcode=5u tedge=100n tlead=350u
 vb0 b0 0 pulse(0 {vdd} {tlead+1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
 vbb0 bb0 0 pulse({vdd} 0 {tlead+1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
 vb1 b1 0 pulse(0 {vdd} {tlead+2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
@@ -47,20 +47,20 @@ vparkb parkb 0 pwl(0 0 20u {vdd})
 .tran 0.2u {tlead+128*tcode}
 .control
 * SEARCH AT 27 C
-* The offset at the end of each code's slot, on the run's 0.2 us grid (tlead 350 us, tcode 10 us).
+* The offset at the end of each code's slot, on the run's 0.2 us grid (tlead 350 us, tcode 5 us).
 * Values carried from one run to the next are kept as variables: each run makes a new plot.
 option temp=27
 run
 set ok = 1
 let n = length(time)
-if time[n-1] < 0.999*(350u + 128*10u)
+if time[n-1] < 0.999*(350u + 128*5u)
   set ok = 0
 end
 linearize v(vout) v(vin) v(vdda)
 let vos = vector(128)
 let c = 0
 while c < 128
-  let k = floor((350u + (c + 0.95)*10u)/0.2u)
+  let k = floor((350u + (c + 0.95)*5u)/0.2u)
   let vos[c] = (v(vout)[k] - v(vin)[k])*1e3
   let c = c + 1
 end

@@ -28,7 +28,7 @@ radc vout 0 60k
 * shifters' outputs sit at the rails): bit k is a pulse of period 2^(k+1) tcode with 100 ns edges.
 * A DC sweep over the codes needs gmin stepping at every point in this 120 dB loop and stalls at
 * some, so the follower settles on its 1 nF instead (about 0.6 us a time constant).
-.param tcode=10u tedge=100n tlead=350u
+.param tcode=5u tedge=100n tlead=350u
 vb0 b0 0 pulse(0 {vdd} {tlead+1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
 vbb0 bb0 0 pulse({vdd} 0 {tlead+1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
 vb1 b1 0 pulse(0 {vdd} {tlead+2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
@@ -57,12 +57,13 @@ vparkb parkb 0 {vdd}
 .control
 run
 * OFFSET AT THE END OF EACH CODE'S SLOT
-* On the 0.2 us grid of the run, 47.5 points into each 10 us slot (tcode and tlead above).
+* On the 0.2 us grid of the run, 23.75 points into each 5 us slot (tcode and tlead above), eight
+* time constants of the follower on 1 nF at slow after the code changes.
 linearize v(vout) v(vin)
 let vos = vector(128)
 let c = 0
 while c < 128
-  let k = floor((350u + (c + 0.95)*10u)/0.2u)
+  let k = floor((350u + (c + 0.95)*5u)/0.2u)
   let vos[c] = (v(vout)[k] - v(vin)[k])*1e3
   let c = c + 1
 end
