@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 cases through it (headroom, range, stability and start-up at the worst corner, the logic's
 sequences, the budgets) and reported only faults they could show. Nothing was simulated in the
 review itself. The plan was then fixed. The first cut built on transistors was then reviewed in the same way
-(third round). This is the project's one review table: each finding's failing case, severity, fix,
+(third round), then the plan for the slew-rate enhancer and power-down (fourth round) and the
+landed design (fifth round). This is the project's one review table: each finding's failing case, severity, fix,
 the run that covers it and its state in the built design. "CI" is `signoff run
 signoff/mitrimbuffer.toml` as .ci/run makes it; figures are from the schematic unless an entry says
 extracted; the README's results table gives the figures of the last CI run.
@@ -265,6 +266,78 @@ until then.
        enhancer's bench at the corner.
      - model_settle row (model bench)
      - For the enhancer / power-down work: not built.
+
+Fifth round: the landed design
+------------------------------
+
+The landed IP (model, logic bench, flow and datasheet in) was read as at a design review, by one
+reviewer and by the review's own runs, each a single bench at one corner; its held-out decks stay
+outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 15 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - V1
+     - The calibration runs without VIN: cal bench at tt with VIN held at 0 V until 1.0 ms, the search
+       ran to code 127 (the DAC unit is VIN over rppd), DONE rose at 0.831 ms, and once VIN arrived
+       \|VOUT - VIN\| = 10.13 mV with DONE high.
+     - high
+     - A VIN-good term in por from its VIN follower (threshold near 1.1 V, with hysteresis); a lost
+       VIN re-asserts reset and so recalibrates. The port contract states VIN's sequencing.
+     - own row vin_late (bench vinlate, tt, in CI); make vin-late at slow and fast (sweeps/)
+     - @V1@
+   * - V2
+     - A supply rise inside the rated range fires por: VDDA 3.3 V to 2.5 V and back after 200 us with
+       2 us or 10 us edges, the output parks and VOUT falls 145 mV at tt.
+     - high
+     - @V2FIX@
+     - own rows supply_step_por and supply_step (bench supplystep, every corner, both directions,
+       1 us and 10 us edges)
+     - @V2@
+   * - V3
+     - cmp_referred at slow is the bench's state: the servo sits at its limit (inn - inp = +119 mV),
+       n2 at 2 mV, M6 off, a state the calibration never visits; seed 2 found no operating point.
+     - medium
+     - @V3FIX@
+     - cmp_referred (cmpoff, every corner, seeds 1-2)
+     - @V3@
+   * - V4
+     - CI does not fit a 2-core machine: 357 CPU-minutes of simulation (CI of 72691c2), about 180
+       minutes on 2 cores against CI's 120.
+     - high
+     - The budget of the plan ("CI budget"): the whole-buffer runs keep the 1 ns breakpoint pairs only
+       while the logic's outputs can move (benches/clock_run.inc); the small-signal benches take
+       their operating point from a 300 us power-up at 1 nF; trim and tempco at 5 us a code; the
+       comparator's benches cut; each planted fault aimed at its shortest check.
+     - the README's table of CPU-minutes per bench (scripts/ci_minutes.py in .ci/run)
+     - @V4@
+   * - V5
+     - The vos_cal run voided by "time reversal" (fast, 1 ms ramp, seed 2) is the tool's: the kept
+       deck reran with five reversals and 0.1125 mV.
+     - low
+     - A fourth attempt by another route: the calibration bench runs the logic in Verilator, whose
+       shim keeps no time; the logic counts the clock edges it took and the outputs that did not
+       reach the circuit, and the bench compares them with CLK's own count.
+     - vos_cal and own row cal_edges (every run of vos_cal); make verilator-check
+     - @V5@
+   * - V6
+     - Smaller: no bench covers the loop without the ADC load (61.8 / 62.6 deg at slow); the comment
+       on cmp in rtl/sar_cal.sv had the sense backwards; the vref_cal replica's load copy scales with
+       the bias while the real load is a fixed 60 kOhm (vref_cal 146 mV above the closed-loop n2 at
+       slow); the loop's phase dips to -158 to -163 deg below crossover at 10 nF.
+     - low
+     - Own row pm_noload (loop bench with the ADC load removed, 1 nF and 10 nF, every corner); the
+       comment corrected; the loop bench prints the least phase below crossover (phmin_deg); the
+       replica and the doublet are left for the next compensation work.
+     - pm_noload; loop bench
+     - @V6@
 
 Recorded runs
 -------------

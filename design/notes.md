@@ -257,6 +257,31 @@ every corner and seed to show it safe. The drawn OTA's extraction (198 devices w
 has 53) makes a whole-buffer run about 1.3 times longer (start-up at tt, 100 us ramp: 215 s against
 163 s, one core each on a shared machine).
 
+**CI's 357 CPU-minutes against 200 (design review V4): the stall of "breakpoints only after 0.7 tramp".**
+Symptom: with the 1 ns breakpoint pairs dropped while por held the logic in reset, the start-up at
+slow with the 1 ms ramp stopped at 1.1275 ms: "time reversal (1.127500999 -> 1.127408484 ms)", then
+"timestep too small". Cause, read from the run's time points: there was no pair before that edge at
+all. The pairs were switched back on at por_n with `alter @vbp[pwl]`, but ngspice sets a PWL source's
+next breakpoint only when the run reaches the source's last one, and the flat level it had held
+([0 0 1 0]) had its next corner at 1 s: the step that carried the decision edge of 1.1275 ms was
+93.5 ns long and was rejected after the logic had taken the edge. Fix: the flat level keeps one
+corner every 20 us, so that the pairs are scheduled within 20 us of the switch, well inside the 34
+clocks after por_n in which no output of the logic moves (benches/clock.inc); the switching is one
+include, benches/clock_run.inc: no pairs from 0 V until por_n, pairs through the search, none in the
+counted wait until 10 clocks before DONE, none after DONE. The start-up at slow, 1 ms ramp: the same
+figures to the last digit (err 0.0169106 mV), 8.7 minutes against 19.7 (signoff sim startup --corner
+slow --at tramp=1m, one run each, the machine loaded alike); the calibration at tt, 100 us ramp:
+0.0371907 mV and 51.2672 uA as before.
+Also cut: the small-signal benches' power-up (benches/op_guard.inc) runs 300 us with the load
+capacitor at 1 nF instead of 600 us at the bench's own (a capacitor does not enter the operating
+point; the charge of 10 nF alone took 300 us at slow): loop at slow, both loads, the same figures
+to the last digit, 4.2 minutes a run against 6.3. trim and tempco step a code every 5 us instead of
+10 (eight time constants of the follower on 1 nF at slow): trim at slow 10,109 time points, its
+steps within 0.4 uV of the 10 us run's (0.16315 against 0.16279 mV); 25 of each slot's 51 points are
+the 0.2 us step limit, the rest the code's edges. The planted faults are aimed at their shortest
+checks: the logic's at the reset test (make logic, seconds), the trim DAC's at the trim bench (three
+runs) instead of the 14-minute logic bench.
+
 **The calibration at fast, 1 ms ramp, seed 2, reported "time reversal" (CI of a7e4417): three attempts.**
 Symptom: five "Error: time reversal (1.035500999 ms -> 1.0354979 ms) in Icarus Shim VPI" at a rising
 clock edge; the run went on and printed 0.1125 mV, the figure of the same seed with the 100 us ramp,
