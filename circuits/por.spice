@@ -19,7 +19,9 @@ xa1m am am vdda vdda sg13_hv_pmos w=4u l=10u
 xa1k ao am vdda vdda sg13_hv_pmos w=4u l=10u
 * output device at the mirror's current density, so ao rests at am
 xa1o vo ao vdda vdda sg13_hv_pmos w=10u l=2u
-xa1c vo ao cap_cmim w=26u l=26u
+* compensation to vdda, not Miller to vo: ao then rides a supply step with xa1o's source.
+* As a Miller capacitor it let a 1 us step of vdda throw vo by a volt and fire por.
+xa1c ao vdda cap_cmim w=26u l=26u
 * DIVIDER: 16/19 of vin, 19 equal units, 8 MOhm, 0.15 uA
 * bottom two units shorted once good (vc_g): re-asserts at 14/17 of vin, 22 mV lower
 xrt1 vo dv1 vss rppd w=0.5u l=810u
@@ -70,7 +72,36 @@ xmr dr vin vs vs sg13_hv_pmos w=4u l=4u
 * sink 0.83 of the tail's saturated current: 3.3 um against the tail's 4 um
 * At 4 um the sink equalled the tail, and mismatch alone kept por in reset (3 of 20 seeds at tt).
 xnr dr vnb vss vss sg13_hv_nmos w=3.3u l=10u
-xnh hr_b dr vss vss sg13_hv_nmos w=0.3u l=10u
+xnh hr_b dr vig vss sg13_hv_nmos w=0.3u l=10u
+* VIN GOOD: in series under the headroom sense, so it shares its 25 nA
+* good above VGS + 25 nA x 10 MOhm: the PTAT drop offsets the falling VGS, 0.99-1.07 V over corners
+xvi vig vin vis vss sg13_hv_nmos w=1u l=10u
+xrv1 vis vr1 vss rppd w=0.5u l=810u
+xrv2 vr1 vr2 vss rppd w=0.5u l=810u
+xrv3 vr2 vr3 vss rppd w=0.5u l=810u
+xrv4 vr3 vr4 vss rppd w=0.5u l=810u
+xrv5 vr4 vr5 vss rppd w=0.5u l=810u
+xrv6 vr5 vr6 vss rppd w=0.5u l=810u
+xrv7 vr6 vr7 vss rppd w=0.5u l=810u
+xrv8 vr7 vr8 vss rppd w=0.5u l=810u
+xrv9 vr8 vr9 vss rppd w=0.5u l=810u
+xrv10 vr9 vr10 vss rppd w=0.5u l=810u
+xrv11 vr10 vr11 vss rppd w=0.5u l=810u
+xrv12 vr11 vr12 vss rppd w=0.5u l=810u
+xrv13 vr12 vr13 vss rppd w=0.5u l=810u
+xrv14 vr13 vr14 vss rppd w=0.5u l=810u
+xrv15 vr14 vr15 vss rppd w=0.5u l=810u
+xrv16 vr15 vr16 vss rppd w=0.5u l=810u
+xrv17 vr16 vr17 vss rppd w=0.5u l=810u
+xrv18 vr17 vr18 vss rppd w=0.5u l=810u
+xrv19 vr18 vr19 vss rppd w=0.5u l=810u
+xrv20 vr19 vr20 vss rppd w=0.5u l=810u
+xrv21 vr20 vr21 vss rppd w=0.5u l=810u
+xrv22 vr21 vr22 vss rppd w=0.5u l=810u
+xrv23 vr22 vr23 vss rppd w=0.5u l=810u
+xrv24 vr23 vss vss rppd w=0.5u l=810u
+* hysteresis: the bottom three units shorted once all is good; lost again at 0.89-0.99 V
+xvh vr21 all_ok vss vss sg13_hv_nmos w=1u l=0.5u
 xpl3 hr_b ib vdda vdda sg13_hv_pmos w=0.5u l=10u
 * TIMER: 25 nA into ct (2.6 pF), 50 us to the sense threshold
 xpc vcap ib vdda vdda sg13_hv_pmos w=0.5u l=10u
@@ -135,6 +166,8 @@ cw_pt pt vss 5f
 cw_vs vs vss 5f
 cw_mt mt vss 5f
 cw_dr dr vss 5f
+cw_vig vig vss 5f
+cw_vis vis vss 10f
 cw_vcap vcap vss 5f
 cw_rs1 rs1 vss 5f
 cw_rst rst vss 5f
