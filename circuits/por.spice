@@ -20,7 +20,6 @@ xa1k ao am vdda vdda sg13_hv_pmos w=4u l=10u
 * output device at the mirror's current density, so ao rests at am
 xa1o vo ao vdda vdda sg13_hv_pmos w=10u l=2u
 * compensation to vdda, not Miller to vo: ao then rides a supply step with xa1o's source.
-* As a Miller capacitor it let a 1 us step of vdda throw vo by a volt and fire por.
 xa1c ao vdda cap_cmim w=26u l=26u
 * DIVIDER: 16/19 of vin, 19 equal units, 8 MOhm, 0.15 uA
 * bottom two units shorted once good (vc_g): re-asserts at 14/17 of vin, 22 mV lower
