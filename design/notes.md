@@ -65,6 +65,48 @@ under the VDDA-good check at tt and slow.
 "trouble at vin", the NaN of the T1 note). The bench holds the line steady, so its shifter switches only at
 release and re-assertion; the shifter's level passing is read at the release.
 
+## por: VIN-good and supply steps
+
+**por released the logic with VIN absent (design review of the landed design, V1).**
+Symptom: the calibration bench at tt with VIN held at 0 V until 1.0 ms: por released at 121 us, the
+search ran to code 127, DONE rose, and once VIN arrived |VOUT - VIN| was 10.13 mV with no recalibration.
+Cause: no check looked at VIN itself. The VCORE check compares with 16/19 of VIN and falls back to its
+0.8 V floor, and the headroom replica reads good at a low VIN.
+Fix: a VIN-good term, an NMOS with its gate on VIN over 24 rppd units (10 MOhm), placed in series under
+the headroom sense so that it shares that branch's 25 nA and adds no static current. It is good above
+VGS + 25 nA x 10 MOhm, where the PTAT drop offsets the fall of VGS with temperature: 1.03 / 1.07 / 0.99 V
+at tt / slow / fast on a rising VIN, and lost at 0.94 / 0.99 / 0.89 V, since all_ok shorts three units
+once everything is good (bias and por alone, VIN ramped at 1 V/ms). With the first cut's por the same
+run released at VIN = 0 V. A single long-channel gate on VIN would have spread 0.5-0.7 V over the corners.
+
+**A supply step inside the rated range fired por (design review of the landed design, V2).**
+Symptom: run-mode follower at 10 nF, VDDA 3.3 V -> 2.5 V and back: with 2 us and 10 us edges por fired on
+the rising edge, the output parked and VOUT fell 145 mV.
+Cause: not the timer's coupling capacitor (xcts), which had been suspected: bias and por alone, VDDA
+stepped 3.3 -> 3.6 -> 2.5 -> 3.6 V with 1 us edges at tt, ts stayed at 0 V, held by xnts. The VIN
+follower's output vo went to 2.2 V on the rising step (0.3 V on the falling one) and took tens of us
+to return. Its compensation was a Miller capacitor from vo to the output device's gate ao, so at a
+supply edge ao stayed with vo while the source of xa1o moved with VDDA, and xa1o's VSG took the whole
+step. The divider's tap followed vo above VCORE, and the VCORE check reset the timer.
+Fix: the capacitor from ao to VDDA, so that ao rides the step. vo now moves -48 / +37 mV on 1 us steps
+at every corner and por holds. The follower is less damped than with Miller compensation (a 10 mV step
+of VIN overshoots by about 50 % at fast and settles in 20 us), which the VCORE check's 60 mV margin at
+the lowest VCORE covers. Tried and dropped: 0.2 pF of Miller capacitance beside 2 pF to VDDA (vo
+0.75-1.7 V on the step, por fired), and 1.2 MOhm in series with the capacitor to VDDA (a clean
+small-signal step, but vo 0.57-3.5 V on the supply step, because xa1o's gate capacitance then holds ao).
+
+**VOUT moves 4-4.6 mV on a 1 us supply step, with por held (row supply_step, not met).**
+Symptom: supplystep bench, 10 nF, code 64: 4.27 / 4.62 / 4.02 mV at tt / slow / fast against 2 mV; at tt
+the 1 us fall of VDDA gives +2.4 mV, then -4.2 mV 4.7 us later, and the output is back within 0.1 mV
+after about 15 us; the 10 us edges give -2.18 and +1.87 mV.
+Cause: the amplifier's rejection of a fast supply edge; por, the shifters and the control lines do
+not move (por within 0.1 mV of ground throughout). Not traced to a device yet.
+Fix: none yet; the row stands in the pending list.
+
+**por draws 1.09 uA at fast against its 1 uA budget.** The VIN-good term adds no static current
+(0.885 uA at tt before and after, VIN at 1.3 V); the excess is the first cut's VCORE divider (see above).
+Not mended here.
+
 ## Trim DAC
 
 **128 codes took 20 minutes a corner, and the whole buffer's operating point stalled.**
