@@ -96,11 +96,19 @@ doc/ota_layout.png).
 | clk | input | 1 MHz on VCORE, into a stock input cell (sg13g2_buf_1). **It must run whenever DONE is low.** It may stop once DONE is high |
 | done | output | high once the offset is trimmed and VOUT has had its counted time to settle |
 
-por watches VDDA, VCORE, the bias and the input stage's headroom. When any of them is lost it parks
+por watches VDDA, VCORE, VIN, the bias and the input stage's headroom. When any of them is lost it parks
 the output, clears DONE at once without a clock (the logic's reset is asynchronous on assertion and
 released on the second clock edge), and the whole calibration runs again when it returns. A user
 who stops CLK after DONE must therefore let it run again while DONE is low: gating CLK with DONE
 does exactly that (`make clock-gated`).
+
+VIN may arrive after the rails. por holds the logic in reset and the output parked until VIN passes
+its VIN-good threshold (0.99 V to 1.07 V over the corners), then runs its 50 us timer; VIN falling
+below 0.89 V to 0.99 V re-asserts reset, and the calibration runs again when VIN returns. VIN must
+have reached its final value by the end of the timer, as a bandgap rising in 50 us does (row
+vin_late: VIN arriving 300 us after VDDA). Steps of VDDA inside 2.5 V to 3.6 V with edges of 1 us or
+slower are not a power-up: por holds (row supply_step_por), and VOUT moves up to 4.6 mV for about
+15 us on a 1 us edge (row supply_step, 2 mV, pending).
 
 ## Use
 
