@@ -78,6 +78,9 @@ VGS + 25 nA x 10 MOhm, where the PTAT drop offsets the fall of VGS with temperat
 at tt / slow / fast on a rising VIN, and lost at 0.94 / 0.99 / 0.89 V, since all_ok shorts three units
 once everything is good (bias and por alone, VIN ramped at 1 V/ms). With the first cut's por the same
 run released at VIN = 0 V. A single long-channel gate on VIN would have spread 0.5-0.7 V over the corners.
+vinlate bench (the calibration bench with VIN rising in 50 us from 300 us after VDDA is up, 1 nF,
+nominal devices): 0.0372 / 0.0169 / 0.0522 mV with DONE raised at tt / slow / fast, por released 111 /
+161 / 74 us after VIN starts to rise (tt in CI, row vin_late; slow and fast by make vin-late).
 
 **A supply step inside the rated range fired por (design review of the landed design, V2).**
 Symptom: run-mode follower at 10 nF, VDDA 3.3 V -> 2.5 V and back: with 2 us and 10 us edges por fired on
@@ -94,6 +97,10 @@ of VIN overshoots by about 50 % at fast and settles in 20 us), which the VCORE c
 the lowest VCORE covers. Tried and dropped: 0.2 pF of Miller capacitance beside 2 pF to VDDA (vo
 0.75-1.7 V on the step, por fired), and 1.2 MOhm in series with the capacitor to VDDA (a clean
 small-signal step, but vo 0.57-3.5 V on the supply step, because xa1o's gate capacitance then holds ao).
+supplystep bench (the run-mode follower at 10 nF, VDDA 3.6 -> 2.5 -> 3.6 V with 1 us edges, then with
+10 us edges): por fires 0 times at tt, slow and fast (row supply_step_por). The start-up bench at tt
+is unchanged in error (0.0372 mV) and reaches t_ready at 0.773 ms against 0.800 ms before; porvcore at
+slow still releases at 1.0215 V.
 
 **VOUT moves 4-4.6 mV on a 1 us supply step, with por held (row supply_step, not met).**
 Symptom: supplystep bench, 10 nF, code 64: 4.27 / 4.62 / 4.02 mV at tt / slow / fast against 2 mV; at tt
@@ -102,6 +109,11 @@ after about 15 us; the 10 us edges give -2.18 and +1.87 mV.
 Cause: the amplifier's rejection of a fast supply edge; por, the shifters and the control lines do
 not move (por within 0.1 mV of ground throughout). Not traced to a device yet.
 Fix: none yet; the row stands in the pending list.
+
+**The supplystep bench takes 215 / 405 / 227 CPU-s a corner (tt / slow / fast), not the minute aimed at.**
+Cause: the operating-point guard's power-up (600 us at 100 ns steps, 7,900-8,300 points) is nine tenths
+of it; the steps themselves are 890-1,020 points. Fix: none here; a shorter power-up in
+benches/op_guard.inc would shorten every run-mode bench.
 
 **por draws 1.09 uA at fast against its 1 uA budget.** The VIN-good term adds no static current
 (0.885 uA at tt before and after, VIN at 1.3 V); the excess is the first cut's VCORE divider (see above).
