@@ -107,7 +107,10 @@ Symptom: supplystep bench, 10 nF, code 64: 4.27 / 4.62 / 4.02 mV at tt / slow / 
 the 1 us fall of VDDA gives +2.4 mV, then -4.2 mV 4.7 us later, and the output is back within 0.1 mV
 after about 15 us; the 10 us edges give -2.18 and +1.87 mV.
 Cause: the amplifier's rejection of a fast supply edge; por, the shifters and the control lines do
-not move (por within 0.1 mV of ground throughout). Not traced to a device yet.
+not move (por within 0.1 mV of ground throughout). At tt, on the 1 us fall, M14's gate (the mirror gate
+g14) does not follow VDDA: VSG(M14) is 66 mV larger at the end of the edge and 190 mV smaller 2 us later,
+while n1, n2 and the folding nodes move by 120-190 mV, and M14's current swing is the deviation
+(a copy of the bench saving the OTA's nodes).
 Fix: none yet; the row stands in the pending list.
 
 **The supplystep bench takes 215 / 405 / 227 CPU-s a corner (tt / slow / fast), not the minute aimed at.**
