@@ -119,8 +119,10 @@ of it; the steps themselves are 890-1,020 points. Fix: none here; a shorter powe
 benches/op_guard.inc would shorten every run-mode bench.
 
 **por draws 1.09 uA at fast against its 1 uA budget.** The VIN-good term adds no static current
-(0.885 uA at tt before and after, VIN at 1.3 V); the excess is the first cut's VCORE divider (see above).
-Not mended here.
+(bias and por alone, VIN at 1.3 V: 0.885 uA at tt before and after, 1.079 uA before and 1.086 uA after
+at fast, 0.738 uA at slow); the excess is the first cut's, mostly the VCORE divider (see above).
+Not mended: halving the 25 nA pull-ups would not reach 1 uA by itself, and a smaller vnb current
+would move the headroom replica off the OTA input's current density.
 
 ## Trim DAC
 
