@@ -67,6 +67,8 @@ ota SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the same figures as min
 | m13_floor | iqrun.i_m13_ua, 10 seeds | >= 2 uA (slow) | 12.1-22.1 | 4.26-13.5 | | extracted OTA |
 | bias_start | biasup.t_bias_us, 1 us / 1 ms ramps | <= 100 us | 1.83 / 0 | 1.93 / 0 | 1.79 / 0 | schematic (no OTA in it) |
 | por_vcore | porvcore.vcore_release_v | 0.95-1.07 V | 1.019 | 1.021 | 1.017 | schematic (no OTA in it) |
+| vin_late, vin_late_done | vinlate.vos_abs_mv / done, 1 nF, VIN rising from 300 us after VDDA, nominal | <= 0.5 mV / 1 (tt) | 0.037 / 1 | 0.017 / 1 | 0.052 / 1 | extracted OTA; `signoff sim` of b151e28 (slow and fast: make vin-late, sweeps/vin-late.txt) |
+| supply_step_por, supply_step | supplystep.por_fires / dev_mv, 10 nF, VDDA 2.5 <-> 3.6 V, 1 us and 10 us edges | 0 / <= 2 mV | 0 / 4.27 | 0 / 4.62 | 0 / 4.02 | extracted OTA; `signoff sim` of b151e28; supply_step pending |
 | cmp_referred | cmpoff.vos_in_uv, seeds 1-2 | <= 50 uV | 0.002-0.003 | 222.8 (seed 1); seed 2 stopped | 0.002-0.006 | extracted OTA; pending, see below |
 | model_settle | model.settle_err_pct, the 0.2 V steps at 10 nF (falling 68.01 against 62.73 us, rising 96.59 against 93.03 us) | <= 15 % (tt) | 8.41 | | | model against the extracted OTA |
 | logic_bench, logic_reset_x | logic.failures (seven raw offsets around the model, and the reset test) / logic.reset_unknowns | 0 / 0 (tt) | 0 / 0 | | | model with the RTL in Icarus; RTL |
@@ -79,7 +81,8 @@ vos_cal at fast, 1 ms ramp, seed 2 (tool: d_cosim's Icarus shim reports "time re
 edge and signoff voids the run, which printed 0.1125 mV; tests/cases/cal_reversal); the slew
 stretch row; the clock pin in the whole-buffer runs on transistors, which take the clock in the
 logic's event domain (the pin is in the IP's netlist and the bench around the model drives it);
-CI's time, 64 minutes against the 25 aimed at (design review T7). Crossed corners
+CI's time, 64 minutes against the 25 aimed at (design review T7). supply_step: VOUT moves 4.0-4.6 mV on a 1 us
+VDDA edge with por held, because M14's gate lags the edge (design notes). Crossed corners
 (slow-cold, fast-hot at 2.5 V, passives against transistors) are in sweeps/crossings.txt, from the
 schematic OTA with its estimated wire loads (commit e2cc82e). The OTA core: DRC zero violations,
 LVS 56 devices and 12 ports matched, 22,043 um^2, LU.b worst 16.26 um from a tie (layout/README.md,
