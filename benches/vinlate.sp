@@ -27,17 +27,10 @@ vtvin ttvin 0 {tvin}
 rtvin ttvin 0 1meg
 rstop tstop 0 1meg
 .save v(tstop) v(ttvin) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) v(xdut.por_n)
-* Steps of up to 2 us once the clock has stopped; until then the clock's breakpoints set them.
+* Steps of up to 2 us; the clock's events and breakpoints set them while it runs.
 .tran 0.5u {tvin+1.4m} 0 2u
+.include "$ROOT/benches/clock_run.inc"
 .control
-* At DONE the clock stops (clock.inc): its breakpoints go, and the run goes on to the end.
-stop when v(done) > 0.6
-run
-if v(done)[length(time)-1] > 0.6 & time[length(time)-1] < 0.999*v(tstop)[0]
-  delete all
-  alter @vbp[pwl] = [ 0 0 1 0 ]
-  resume
-end
 let tfin = v(tstop)[0]
 let aborted = 0
 if time[length(time)-1] < 0.999*tfin
