@@ -23,7 +23,7 @@ cdone done 0 10f
 * END OF THE RUN, read back so that an aborted run prints failing figures, never partial ones
 vstop tstop 0 {tramp+1.4m}
 rstop tstop 0 1meg
-.save v(tstop) v(xdut.por_n) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
+.save v(tstop) v(xdut.por_n) v(xdut.cmp_ck) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
 * Steps of up to 2 us; the clock's events and breakpoints set them while it runs.
 .tran 0.5u {tramp+1.4m} 0 2u
 .include "$ROOT/benches/clock_run.inc"
@@ -55,35 +55,6 @@ if aborted > 0
 end
 echo "vos_abs_mv = $&vos"
 echo "iq_ua = $&iq"
-* CLOCK EDGES: rising edges of CLK in its event history, against the logic's own count and its
-* outputs that did not read back (both leave the logic with DONE, zero without it)
-let nc = length(clk)
-let ck = clk
-let rises = (ck[1,nc-1] gt 0.75) & (ck[0,nc-2] lt 0.25)
-let edges_bench = mean(rises)*(nc-1)
-let edges_logic = 0
-let k = 0
-foreach b xdut.d_e0 xdut.d_e1 xdut.d_e2 xdut.d_e3 xdut.d_e4 xdut.d_e5 xdut.d_e6 xdut.d_e7 xdut.d_e8 xdut.d_e9 xdut.d_e10 xdut.d_e11
-  let bv = $b
-  let edges_logic = edges_logic + bv[length(bv)-1]*2^k
-  let k = k + 1
-end
-let missed = 0
-let k = 0
-foreach b xdut.d_m0 xdut.d_m1 xdut.d_m2 xdut.d_m3
-  let bv = $b
-  let missed = missed + bv[length(bv)-1]*2^k
-  let k = k + 1
-end
-echo "clk_edges_bench = $&edges_bench"
-echo "clk_edges_logic = $&edges_logic"
-echo "outputs_missed = $&missed"
-* Edges taken twice or lost, and outputs that did not reach the circuit: zero in a sound run. Without
-* DONE the counts never left the logic, and the figure is printed so that it fails.
-let edge_faults = abs(edges_bench - edges_logic) + missed
-if dmax < 0.6 | aborted > 0
-  let edge_faults = 999
-end
-echo "edge_faults = $&edge_faults"
 .endc
+.include "$ROOT/benches/logic_edges.inc"
 .end

@@ -1,7 +1,7 @@
-startup: power-up of the whole buffer with its logic, VDDA ramped from 0 V in {tramp}, 10 nF
+startup: power-up of the whole buffer with its logic (in Verilator), VDDA ramped from 0 V in {tramp}, 10 nF
 .include "$ROOT/circuits/mitrimbuffer_analog.spice"
-.include "$ROOT/circuits/mitrimbuffer.spice"
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"]
+.include "$ROOT/circuits/mitrimbuffer_vl.spice"
+.model cal_logic_vl d_cosim simulation="$ROOT/build/verilator/cal_logic_vl.so"
 .param tramp=100u
 
 * SUPPLIES
@@ -14,7 +14,7 @@ rsrc vsrc vin 10k
 .include "$ROOT/benches/clock.inc"
 
 * BUFFER AND LOAD
-xdut vdda vcore 0 vin vout clk done mitrimbuffer_core
+xdut vdda vcore 0 vin vout clk done mitrimbuffer_core_vl
 resr vout vc 0.05
 cl vc 0 10n
 radc vout 0 60k
@@ -23,7 +23,7 @@ cdone done 0 10f
 * END OF THE RUN, read back so that an aborted run prints failing figures, never partial ones
 vstop tstop 0 {tramp+1.4m}
 rstop tstop 0 1meg
-.save v(tstop) v(xdut.por_n) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
+.save v(tstop) v(xdut.por_n) v(xdut.cmp_ck) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
 * Steps of up to 2 us; the clock's events and breakpoints set them while it runs.
 .tran 0.5u {tramp+1.4m} 0 2u
 .include "$ROOT/benches/clock_run.inc"
@@ -76,6 +76,9 @@ end
 echo "err_mv = $&err"
 echo "t_charge_us = $&tc"
 echo "t_ready_ms = $&tr"
+.endc
+.include "$ROOT/benches/logic_edges.inc"
+.control
 
 * CURVE FOR THE DATASHEET, after the figures, of a run that reached its end: VDDA, VIN, VOUT and
 * DONE every 5 us of a linear copy of the run, into startup.dat in the run's folder

@@ -1,7 +1,7 @@
 vinlate: VIN arrives 300 us after VDDA is up; the whole buffer with its logic calibrates once VIN is good, 1 nF
 .include "$ROOT/circuits/mitrimbuffer_analog.spice"
-.include "$ROOT/circuits/mitrimbuffer.spice"
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"]
+.include "$ROOT/circuits/mitrimbuffer_vl.spice"
+.model cal_logic_vl d_cosim simulation="$ROOT/build/verilator/cal_logic_vl.so"
 .param tramp=100u
 
 * SUPPLIES
@@ -15,7 +15,7 @@ rsrc vsrc vin 10k
 .include "$ROOT/benches/clock.inc"
 
 * BUFFER AND LOAD
-xdut vdda vcore 0 vin vout clk done mitrimbuffer_core
+xdut vdda vcore 0 vin vout clk done mitrimbuffer_core_vl
 resr vout vc 0.05
 cl vc 0 1n
 radc vout 0 60k
@@ -26,7 +26,7 @@ vstop tstop 0 {tvin+1.4m}
 vtvin ttvin 0 {tvin}
 rtvin ttvin 0 1meg
 rstop tstop 0 1meg
-.save v(tstop) v(ttvin) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) v(xdut.por_n)
+.save v(tstop) v(ttvin) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) v(xdut.por_n) v(xdut.cmp_ck)
 * Steps of up to 2 us; the clock's events and breakpoints set them while it runs.
 .tran 0.5u {tvin+1.4m} 0 2u
 .include "$ROOT/benches/clock_run.inc"
@@ -71,4 +71,5 @@ echo "vos_abs_mv = $&vos"
 echo "done = $&done_high"
 echo "release_after_vin_us = $&trel"
 .endc
+.include "$ROOT/benches/logic_edges.inc"
 .end

@@ -341,6 +341,20 @@ the 0.2 us step limit, the rest the code's edges. The planted faults are aimed a
 checks: the logic's at the reset test (make logic, seconds), the trim DAC's at the trim bench (three
 runs) instead of the 14-minute logic bench.
 
+**Every whole-buffer bench in Verilator; without any breakpoint pair the runs stopped after a decision.**
+With the logic in Verilator (calibration bench first, then start-up and vinlate, so that the three
+whole-buffer benches run one logic image and each prints its edge counts, benches/logic_edges.inc),
+the pairs were taken away altogether, since a rejected step after an edge is not an error there.
+The calibration at fast, 1 ms ramp, nominal, ran so (0.0521739 mV, 1520/1520 edges, two "XSPICE
+time is behind vtime", 285 s against about 360 s), but the start-up stopped with "timestep too
+small" 0.5-2 ns after a decision edge at tt, 100 us ramp (300.502 us) and at slow, 1 ms ramp
+(1.1205 ms): the pairs also keep the step small where the trim lines and cmp_ck switch. Kept: the
+pairs where an output can move. Verilator and Icarus took the same time on the same deck (start-up
+at tt, 100 us ramp: 307 s and 294 s, the machine loaded alike). The pairs were then cut to the edges
+where rtl/sar_cal.sv moves an output (benches/clock_run.inc): after the first rise of cmp_ck the
+pattern repeats every 32 clocks (the edge after each rise, the two after it, the edge before the
+next rise).
+
 **The calibration at fast, 1 ms ramp, seed 2, reported "time reversal" (CI of a7e4417): three attempts.**
 Symptom: five "Error: time reversal (1.035500999 ms -> 1.0354979 ms) in Icarus Shim VPI" at a rising
 clock edge; the run went on and printed 0.1125 mV, the figure of the same seed with the 100 us ramp,
