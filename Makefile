@@ -85,12 +85,12 @@ flow: $(RTL) flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/figures.t
 	sh flow/run.sh
 
 # The main job: the whole buffer powering up and calibrating at the typical corner, one run, 10 nF
-startup: rtl layout
+startup: rtl verilator layout
 	@start=$$(date +%s); \
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 && \
 	echo "make startup: one whole-buffer run at tt (the OTA extracted, the other blocks from their schematics) took $$(( $$(date +%s) - start )) s"
 
-signoff: rtl layout
+signoff: rtl verilator layout
 	$(SIGNOFF) run $(CONFIG)
 
 # RECORDED RUNS, NOT IN CI
@@ -124,7 +124,7 @@ model-cal: build/model/mitrimbuffer.osdi layout
 	python3 scripts/model_cal.py $$(find build/model-cal -name mitrimbuffer.params | head -1) sweeps/model-cal.txt --n 301 --sigma-mv 0.514
 
 # VIN arriving 300 us after VDDA (row vin_late, tt in CI) at slow and fast, one corner a worker
-vin-late: rtl layout
+vin-late: rtl verilator layout
 	rm -rf build/vin-late
 	for c in slow fast; do \
 	  $(SIGNOFF) sim $(SWEEPS) vinlate --corner $$c --samples 0 -j 1 --out build/vin-late/$$c > build/vin-late.$$c.txt 2>&1 & \

@@ -117,8 +117,8 @@ slower are not a power-up: por holds (row supply_step_por), and VOUT moves up to
 
 The datasheet is doc/datasheet.md, with its plots in doc/plots.
 
-Needs: ngspice 45 with d_cosim and Icarus Verilog's libvvp (ivlng), Icarus Verilog 13, OpenVAF (the
-model), OpenROAD-flow-scripts with Yosys and OpenROAD (the logic's flow, under `$FLOW_HOME`), the IHP
+Needs: ngspice 45 with d_cosim, Icarus Verilog's libvvp (ivlng) and the vlnggen script, Icarus
+Verilog 13, Verilator 5 (the whole-buffer benches run the logic in it), OpenVAF (the model), OpenROAD-flow-scripts with Yosys and OpenROAD (the logic's flow, under `$FLOW_HOME`), the IHP
 SG13G2 kit under `$PDK_ROOT`, Magic and Netgen (for the sign-off's extraction and LVS), Python 3 with
 venv (the Makefile installs pytest, klayout, psutil and matplotlib from PyPI into build/venv), and `signoff`, the
 project's sign-off tool. The
@@ -132,6 +132,8 @@ means that everything that failed is on the list in signoff/pending.
                      # scripts/datasheet_plots.py, benches/devices.py, benches/model.py and
                      # benches/logic.py
     make model       # the Verilog-A model for ngspice (build/model/mitrimbuffer.osdi)
+    make verilator   # the logic as a Verilator library for d_cosim (build/verilator/cal_logic_vl.so)
+    make verilator-check  # that library alone against known answers (tests/cases/cal_vl_count)
     make flow        # the logic through the stock OpenROAD flow, slow and fast, 5 % derate
     make layout      # the OTA core's GDS (build/layout/ota.gds) and its LU.b and wide-metal checks
     make datasheet-plots RUN=build/signoff/mitrimbuffer
