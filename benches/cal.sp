@@ -23,7 +23,7 @@ cdone done 0 10f
 * END OF THE RUN, read back so that an aborted run prints failing figures, never partial ones
 vstop tstop 0 {tramp+1.4m}
 rstop tstop 0 1meg
-.save v(tstop) v(xdut.por_n) v(xdut.cmp_ck) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
+.save v(tstop) v(xdut.por_n) v(xdut.cmp_ck) v(xdut.xan.xpor.all_ok) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) i(vdd)
 * Steps of up to 2 us; the clock's events and breakpoints set them while it runs.
 .tran 0.5u {tramp+1.4m} 0 2u
 .include "$ROOT/benches/clock_run.inc"

@@ -1,8 +1,9 @@
 * RUN OF THE WHOLE-BUFFER BENCHES, with the step control of benches/clock.inc
 * The 1 ns pairs stand before the clock edges only where the logic's outputs can move:
-*   from 0 V until por_n rises: none (the logic is held in reset, nothing it drives moves);
-*   from por_n to the first rise of cmp_ck: before every edge (reset release, the settling wait and
-*   the first bit's wait);
+*   from 0 V until por's checks are all good (all_ok): none (the logic is held in reset, nothing it
+*   drives moves);
+*   from all_ok to the first rise of cmp_ck: before every edge (por's 50 us timer and its release of
+*   the shifters, the reset release, the settling wait and the first bit's wait);
 *   then only where rtl/sar_cal.sv moves an output, every DECIDE_CLOCKS (32) clocks: the edge after
 *   each rise of cmp_ck (cmp_ck falls, the bit is decided), the two after it (after the last bit, cal
 *   and park are released there) and the edge before the next rise of cmp_ck;
@@ -12,12 +13,12 @@
 * An edge that moves an output without its pair may stop the run ("timestep too small" a few
 * nanoseconds later), which voids it: a change of the logic's timing shows as a failed run, never as
 * a wrong figure, and the logic's own edge count (benches/logic_edges.inc) is held against CLK's.
-* The deck gives vstop (v(tstop), the run's end) and saves v(tstop), v(done), v(xdut.por_n),
+* The deck gives vstop (v(tstop), the run's end) and saves v(tstop), v(done), v(xdut.xan.xpor.all_ok),
 * v(xdut.cmp_ck) and v(xdut.xan.park).
 .control
-stop when v(xdut.por_n) > 0.3
+stop when v(xdut.xan.xpor.all_ok) > 1.5
 run
-if v(xdut.por_n)[length(time)-1] > 0.3 & time[length(time)-1] < 0.999*v(tstop)[0]
+if v(xdut.xan.xpor.all_ok)[length(time)-1] > 1.5 & time[length(time)-1] < 0.999*v(tstop)[0]
   delete all
   alter @vbp[pwl] = [ 0 0 0.48u 0 0.481u 1 1.48u 0 ]
   stop when v(xdut.cmp_ck) > 0.6

@@ -26,7 +26,7 @@ vstop tstop 0 {tvin+1.4m}
 vtvin ttvin 0 {tvin}
 rtvin ttvin 0 1meg
 rstop tstop 0 1meg
-.save v(tstop) v(ttvin) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) v(xdut.por_n) v(xdut.cmp_ck)
+.save v(tstop) v(ttvin) v(vdda) v(vin) v(vout) v(done) v(xdut.xan.park) v(xdut.por_n) v(xdut.cmp_ck) v(xdut.xan.xpor.all_ok)
 * Steps of up to 2 us; the clock's events and breakpoints set them while it runs.
 .tran 0.5u {tvin+1.4m} 0 2u
 .include "$ROOT/benches/clock_run.inc"
