@@ -1,0 +1,92 @@
+cmpgain: the gain from the OTA input to n2 at the parked operating point where n2 sits at vref_cal
+* Part of bench cmpoff (benches/cmpoff.py), which refers the comparator's own offset through it.
+
+* SUPPLY
+vdd vdda 0 {vdd}
+
+* OTA PARKED, CODE 64, BOTH INPUTS AT VIN
+* inn is fed through 1 kOhm, about the input switch's on-resistance.
+vsrc vsrc 0 1.2
+rsrc vsrc vinp 10k
+xbias vdda 0 ib_ota ib_dac ib_por bias_ok bias
+* ib_por feeds por's input diode; that diode stands for por here
+xpor_in ib_por ib_por vdda vdda sg13_hv_pmos w=5u l=10u
+xota vdda 0 vinp vinn out trimp trimn park parkb n2 vref_cal ib_ota ota
+xdac vdda 0 vinp ib_dac b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 trimp trimn trimdac
+* the comparator's inputs load n2 and vref_cal (held in reset)
+xcmp_load vdda 0 n2 vref_cal 0 q_load qb_load comparator
+resr out vc 0.05
+cl vc 0 1n
+radc out 0 60k
+vpark park 0 {vdd}
+vparkb parkb 0 0
+vb6 b6 0 {vdd}
+vbb6 bb6 0 0
+vb5 b5 0 0
+vbb5 bb5 0 {vdd}
+vb4 b4 0 0
+vbb4 bb4 0 {vdd}
+vb3 b3 0 0
+vbb3 bb3 0 {vdd}
+vb2 b2 0 0
+vbb2 bb2 0 {vdd}
+vb1 b1 0 0
+vbb1 bb1 0 {vdd}
+vb0 b0 0 0
+vbb0 bb0 0 {vdd}
+
+* SERVO (bench side): holds n2 at vref_cal, the point where the comparator decides
+* inn = VIN + k (1 + wz/s) (vref_cal - n2), k = gsv rsv = 1e-3, wz = 1/(rsv csv) = 2 pi 10 kHz.
+* The parked stage has 73 dB and a 10 kHz pole at slow; k A crosses over near 50 kHz there,
+* with the zero a decade lower. The integrator removes the stage's offset (a few mV) in about
+* 150 us; rlk gives its node a DC path (servo gain 1000 at DC, n2 within microvolts of vref_cal).
+* The gain is the ratio of the nodes' own AC voltages, which the servo does not enter.
+bsv 0 sv i = pow(10, -14 + 3*(2*v(u) - 1) + 3*pow(2*v(u) - 1, 3))*(v(vref_cal) - v(n2))
+vu u 0 dc 0
+rsv sv sz 1meg
+csv sz 0 16p
+rlk sv 0 1e12
+esv s vsrc sv 0 1
+vdiff vinn_s s dc 0 ac 1
+rinn vinn_s vinn 1k
+
+.include "$ROOT/benches/cmpgain_nodes.inc"
+.control
+* OPERATING POINT BY POWER-UP, AS benches/op_guard.inc: supplies and VIN ramp in 20 us, the
+* bias starts and the servo brings n2 to vref_cal; every net then gets a nodeset at its last
+* value and the operating point is solved from there with the sources at their DC values.
+let vdd_dc = @vdd[dc]
+let vsrc_dc = @vsrc[dc]
+alter @vdd[pwl] = [ 0 0 20u $&vdd_dc ]
+alter @vsrc[pwl] = [ 0 0 20u $&vsrc_dc ]
+save all
+tran 1u 60u
+let last = length(time) - 1
+let d_tran = v(n2)[last] - v(vref_cal)[last]
+print d_tran
+.endc
+.include "$ROOT/benches/cmpgain_nodes_set.inc"
+.control
+delete all
+reset
+dc vu 0 1 0.004
+let d_dc = v(n2)[length(v(n2)) - 1] - v(vref_cal)[length(v(n2)) - 1]
+print d_dc
+.endc
+.include "$ROOT/benches/cmpgain_nodes_set.inc"
+.control
+delete all
+reset
+alter vu dc = 1
+op
+let held_uv = abs(v(n2) - v(vref_cal))*1e6
+let vref_v = v(vref_cal)
+echo "held_uv = $&held_uv"
+echo "vref_cal_v = $&vref_v"
+* GAIN AT THE HELD POINT, at 0.01 Hz: flat there at every corner (the first pole is near 1 kHz)
+ac lin 1 0.01 0.01
+let g_x = abs((v(n2) - v(vref_cal))/(v(vinp) - v(vinn)))
+let gdb = db(g_x)
+echo "gain_n2_db = $&gdb"
+.endc
+.end
