@@ -14,6 +14,7 @@ the ramp.
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -91,6 +92,8 @@ def main():
     print('vref_cal_v = %.4f' % g['vref_cal_v'])
     print('vos_cmp_mv = %.2f' % bound)
     print('vos_in_uv = %.6g' % vin_uv)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sys.stderr.write('cmpoff.py: ngspice took %.1f CPU s\n' % (cpu.ru_utime + cpu.ru_stime))
     return 0
 
 
