@@ -35,12 +35,12 @@ vbb1 bb1 0 {vdd}
 vb0 b0 0 0
 vbb0 bb0 0 {vdd}
 
-* SERVO (bench side): holds n2 at vref_cal, the point where the comparator decides
-* inn = VIN + k (1 + wz/s) (vref_cal - n2), k = gsv rsv = 1e-3, wz = 1/(rsv csv) = 2 pi 10 kHz.
-* The parked stage has 73 dB and a 10 kHz pole at slow; k A crosses over near 50 kHz there,
-* with the zero a decade lower. The integrator removes the stage's offset (a few mV) in about
-* 150 us; rlk gives its node a DC path (servo gain 1000 at DC, n2 within microvolts of vref_cal).
-* The gain is the ratio of the nodes' own AC voltages, which the servo does not enter.
+* SERVO (bench side): holds n2 at vref_cal, where the comparator decides.
+* bsv drives g (vref_cal - n2) into sv, inn = VIN + v(sv); at DC v(sv) = g rlk (vref_cal - n2).
+* vu raises g from 1e-20 S (servo off: the power-up) to 1e-8 S (DC gain 1e4, n2 within a
+* microvolt of vref_cal), densest about 1e-14 S, where the stage leaves its rail. rsv and csv
+* only shape the servo in time; no transient runs with it on. The gain is the ratio of the
+* nodes' own AC voltages, which the servo does not enter.
 bsv 0 sv i = pow(10, -14 + 3*(2*v(u) - 1) + 3*pow(2*v(u) - 1, 3))*(v(vref_cal) - v(n2))
 vu u 0 dc 0
 rsv sv sz 1meg
@@ -52,9 +52,11 @@ rinn vinn_s vinn 1k
 
 .include "$ROOT/benches/cmpgain_nodes.inc"
 .control
-* OPERATING POINT BY POWER-UP, AS benches/op_guard.inc: supplies and VIN ramp in 20 us, the
-* bias starts and the servo brings n2 to vref_cal; every net then gets a nodeset at its last
-* value and the operating point is solved from there with the sources at their DC values.
+* OPERATING POINT: supplies and VIN ramp in 20 us with the servo off and the bias starts (the
+* stage rails); every net gets a nodeset at the power-up's last value, and a DC sweep of vu then
+* turns the servo up, each point solved from the last (a plain op of the 135 dB stage in the
+* servo's loop is not found from ngspice's start). Nodesets again from the sweep's last point,
+* and the operating point at vu = 1 converges at once, as in benches/op_guard.inc.
 let vdd_dc = @vdd[dc]
 let vsrc_dc = @vsrc[dc]
 alter @vdd[pwl] = [ 0 0 20u $&vdd_dc ]

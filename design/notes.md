@@ -182,6 +182,30 @@ standing for por, whose start-up states stalled the operating point ("trouble wi
 operating point is found, and the transient stops at a decision at tt (42.0 us, NaN; kept as
 tests/cases/cmpoff_stall). The row stays pending with its tool reason.
 
+**cmp_referred at slow read a railed state of the bench (design review of the landed design, V3).**
+Symptom: slow seed 1 read 222.8 uV: the servo of attempt 2 sat at its limit (inn - inp = +119 mV,
+n2 at 2 mV, n1 at 1.80 V, M6 off, 37 dB to n2); seed 2 found no operating point.
+Cause: a plain op of the parked 135 dB stage, in a loop or not, is not found from ngspice's start
+at slow: gmin and source stepping fail and the transient fallback returns where it stopped, not a
+DC point. A bisection on the input with such ops read n2 non-monotonic in the input and 73 dB at
+slow seed 1; nodesets from a power-up in which the stage rails did not help. A servo run through
+the power-up cannot settle: the stage's DC gain is 135 dB with its first pole near 1 kHz, so any
+loop round it crosses over in the MHz, past the n2 and mirror poles, unless its gain is so low that
+its integrator takes seconds to remove a few millivolts.
+Fix: benches/cmpgain.sp takes the point by continuation. Power-up transient with the servo off
+(60 us), nodesets from its last point, a DC sweep that turns the servo's DC gain up from 1e-8 to 1e4
+(each point solved from the last, densest where the stage leaves its rail), nodesets again, then op
+(converges at once) and .ac at 0.01 Hz at that held point; n2 sits within 0.1 uV of vref_cal. The
+comparator's own offset runs in benches/cmpvos.sp (comparator, clock buffer, shifters only), and
+benches/cmpoff.py refers one through the other.
+
+**The comparator decides at 1.34-1.53 V, not 0.9 V.**
+Symptom: at the held point vref_cal reads 1.39-1.43 V at tt, 1.49-1.53 V at fast and 1.39 V at slow
+seed 2; the old bench ramped the comparator about 0.9 V, the plan's figure.
+Cause: the replica's operating point, not the plan's estimate.
+Fix (bench): cmpvos.sp ramps about the corner's own vref_cal (vcm from cmpgain.sp). The comparator
+still decides there at slow (2.5 V, -20 C), with 1.1 V for its input pair and tail.
+
 **The calibration ran to code 0: VOUT 11 mV from VIN at tt.**
 Symptom: startup bench, err_mv 11.3; n2 sat at 0 V through all seven decisions while vref_cal was at
 1.3-1.7 V, so every bit was cleared.
