@@ -37,12 +37,12 @@ vbb0 bb0 0 {vdd}
 
 * SERVO (bench side): holds n2 at vref_cal, where the comparator decides.
 * bsv drives g (vref_cal - n2) into sv, inn = VIN + v(sv); at DC v(sv) = g rlk (vref_cal - n2).
-* vu raises g from 1e-20 S (servo off: the power-up) to 1e-8 S (DC gain 1e4, n2 within a
-* microvolt of vref_cal), densest about 1e-14 S, where the stage leaves its rail. rsv and csv
+* vu raises g as 10^vu S from 1e-20 (servo off: the power-up) to 1e-8 (DC gain 1e4, n2 within a
+* microvolt of vref_cal) in tenths of a decade. rsv and csv
 * only shape the servo in time; no transient runs with it on. The gain is the ratio of the
 * nodes' own AC voltages, which the servo does not enter.
-bsv 0 sv i = pow(10, -14 + 3*(2*v(u) - 1) + 3*pow(2*v(u) - 1, 3))*(v(vref_cal) - v(n2))
-vu u 0 dc 0
+bsv 0 sv i = pow(10, v(u))*(v(vref_cal) - v(n2))
+vu u 0 dc -20
 rsv sv sz 1meg
 csv sz 0 16p
 rlk sv 0 1e12
@@ -56,7 +56,7 @@ rinn vinn_s vinn 1k
 * stage rails); every net gets a nodeset at the power-up's last value, and a DC sweep of vu then
 * turns the servo up, each point solved from the last (a plain op of the 135 dB stage in the
 * servo's loop is not found from ngspice's start). Nodesets again from the sweep's last point,
-* and the operating point at vu = 1 converges at once, as in benches/op_guard.inc.
+* and the operating point at vu = -8 converges at once, as in benches/op_guard.inc.
 let vdd_dc = @vdd[dc]
 let vsrc_dc = @vsrc[dc]
 alter @vdd[pwl] = [ 0 0 20u $&vdd_dc ]
@@ -71,7 +71,7 @@ print d_tran
 .control
 delete all
 reset
-dc vu 0 1 0.004
+dc vu -20 -8 0.1
 let d_dc = v(n2)[length(v(n2)) - 1] - v(vref_cal)[length(v(n2)) - 1]
 print d_dc
 .endc
@@ -79,7 +79,7 @@ print d_dc
 .control
 delete all
 reset
-alter vu dc = 1
+alter vu dc = -8
 op
 let held_uv = abs(v(n2) - v(vref_cal))*1e6
 let vref_v = v(vref_cal)
