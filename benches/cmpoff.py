@@ -19,7 +19,9 @@ import subprocess
 import sys
 
 FIGURE = re.compile(r'^(\w+) = (\S+)\s*$')
-FAILED = re.compile(r'^Error|simulation\(s\) aborted|[Tt]imestep too small', re.M)
+FAILED = re.compile(r'^Error|simulation\(s\) aborted|[Tt]imestep too small|stepping failed|'
+                    r'Transient op started', re.M)
+RESET = 'Reset re-loads circuit'
 HELD_UV = 1000.0      # n2 within 1 mV of vref_cal at the gain's operating point
 
 
@@ -46,6 +48,17 @@ def figures(text, names):
     return found
 
 
+def final_part(text):
+    """The log after the last reset: in cmpgain.sp, the operating point and the .ac that give the
+    figures. The power-up and the servo's DC sweep before it only lead to the nodesets; a step of
+    theirs that fails leaves worse nodesets, and the operating point must then still converge by
+    Newton's method from them (no gmin or source stepping, no transient fallback) and hold n2 at
+    vref_cal, or the run fails."""
+    if RESET not in text:
+        raise BenchError('no reset in the log: the deck did not reach its operating point')
+    return text[text.rindex(RESET):]
+
+
 def refer(lo_mv, hi_mv, gain_db):
     """The comparator's offset bound (mV) and its value at the OTA's input (uV): the larger
     magnitude of the two decision values around the threshold, over the gain."""
@@ -53,8 +66,9 @@ def refer(lo_mv, hi_mv, gain_db):
     return bound, bound * 1e3 / 10 ** (gain_db / 20)
 
 
-def run(root, work, deck_path, params=''):
-    """Run one deck with the sign-off header and netlist; its log's text."""
+def run(root, work, deck_path, params='', final_only=False):
+    """Run one deck with the sign-off header and netlist; its log's text. With final_only, only the
+    part after the deck's last reset must be free of errors (see final_part)."""
     text = open(os.path.join(root, deck_path)).read().replace('$ROOT', root)
     title, body = text.split('\n', 1)
     name = os.path.splitext(os.path.basename(deck_path))[0]
@@ -67,7 +81,7 @@ def run(root, work, deck_path, params=''):
         r = subprocess.run(['ngspice', '-b', deck], stdout=f, stderr=subprocess.STDOUT, cwd=work,
                            env=dict(os.environ, ROOT=root))
     out = open(log).read()
-    if r.returncode != 0 or FAILED.search(out):
+    if r.returncode != 0 or FAILED.search(final_part(out) if final_only else out):
         raise BenchError('ngspice failed in %s:\n%s' % (log, '\n'.join(
             l for l in out.split('\n') if 'rror' in l or 'trouble' in l or 'too small' in l)[:2000]))
     return out
@@ -77,7 +91,8 @@ def main():
     root = os.getcwd()
     work = os.environ['SIGNOFF_DIR']
     try:
-        g = figures(run(root, work, 'benches/cmpgain.sp'), ['gain_n2_db', 'vref_cal_v', 'held_uv'])
+        g = figures(run(root, work, 'benches/cmpgain.sp', final_only=True),
+                    ['gain_n2_db', 'vref_cal_v', 'held_uv'])
         if g['held_uv'] > HELD_UV:
             raise BenchError('n2 is %.1f uV from vref_cal at the gain\'s operating point' % g['held_uv'])
         c = figures(run(root, work, 'benches/cmpvos.sp', '.param vcm=%.6f' % g['vref_cal_v']),

@@ -56,3 +56,24 @@ def test_failed_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     with pytest.raises(cmpoff.BenchError, match="ngspice failed"):
         cmpoff.run(str(tmp_path), str(tmp_path), "benches/bad.sp")
+
+
+GAINLOG = ("Error: Transient op failed, timestep too small\nd_tran = -1.4\n"
+           "Reset re-loads circuit cmpgain\nd_dc = -1.39\n"
+           "Reset re-loads circuit cmpgain\nheld_uv = 0.1\n")
+
+
+def test_final_part_after_last_reset():
+    part = cmpoff.final_part(GAINLOG)
+    assert not cmpoff.FAILED.search(part)
+    assert cmpoff.FAILED.search(GAINLOG)
+
+
+def test_fallback_in_final_part_fails():
+    log = GAINLOG + "Note: Transient op started\n"
+    assert cmpoff.FAILED.search(cmpoff.final_part(log))
+
+
+def test_no_reset_fails():
+    with pytest.raises(cmpoff.BenchError, match="no reset"):
+        cmpoff.final_part("held_uv = 0.1\n")
