@@ -209,8 +209,7 @@ still decides there at slow (2.5 V, -20 C), with 1.1 V for its input pair and ta
 **The servo's DC sweep does not reach the held point at slow, mismatch seed 1 (open).**
 Symptom: at slow seed 1 the sweep of the servo's gain stops where the stage leaves its rail (servo
 gain 1e-3 to 1e-2, inn moved about 1 mV) and the operating point after it is not found; an odd-power
-map of the gain, denser there, failed at slow seed 2 and passed at seed 1's tt run, a sweep in 0.02
-decades ran out of time, and power-ups with the input 20 mV either side of VIN did not finish.
+map of the gain, denser there, failed at slow seed 2 as well, a sweep in 0.02 decades ran out of time, and power-ups with the input 20 mV either side of VIN did not finish.
 Seed 1 at slow was held once (135.6 dB, n2 within 1 uV of vref_cal, inn 0.95 mV above VIN), from
 nodesets of a 300 us power-up with the servo on as a PI loop (k 1e-3, zero at 10 kHz), at 506 CPU
 s; that loop does not settle in 300 us either.
