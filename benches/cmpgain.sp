@@ -37,11 +37,16 @@ vbb0 bb0 0 {vdd}
 
 * SERVO (bench side): holds n2 at vref_cal, where the comparator decides.
 * bsv drives g (vref_cal - n2) into sv, inn = VIN + v(sv); at DC v(sv) = g rlk (vref_cal - n2).
-* vu raises g as 10^vu S from 1e-20 (servo off: the power-up) to 1e-8 (DC gain 1e4, n2 within a
-* microvolt of vref_cal) in tenths of a decade. rsv and csv
-* only shape the servo in time; no transient runs with it on. The gain is the ratio of the
-* nodes' own AC voltages, which the servo does not enter.
-bsv 0 sv i = pow(10, v(u))*(v(vref_cal) - v(n2))
+* g = 10^vu S, 1e-20 (off) for the power-up; in the homotopy's sweep it rises with h, to 1e-8
+* (DC gain 1e4, n2 within a microvolt of vref_cal) from h = 10 on. rsv and csv only shape the
+* servo in time; no transient runs with it on. The gain is the ratio of the nodes' own AC
+* voltages, which the servo does not enter.
+bsv 0 sv i = pow(10, min(v(u), v(h) - 18))*(v(vref_cal) - v(n2))
+* HOMOTOPY (bench side): conductances of 10^-h S from n1 to n2 and from n2 to vref_cal; at h = 3
+* the stage has a gain of about one, and they vanish as h rises (see the sweep below).
+bg12 xota.n1 n2 i = pow(10, -v(h))*(v(xota.n1) - v(n2))
+bg2 n2 0 i = pow(10, -v(h))*(v(n2) - v(vref_cal))
+vh h 0 dc 30
 vu u 0 dc -20
 rsv sv sz 1meg
 csv sz 0 16p
@@ -53,10 +58,12 @@ rinn vinn_s vinn 1k
 .include "$ROOT/benches/cmpgain_nodes.inc"
 .control
 * OPERATING POINT: supplies and VIN ramp in 20 us with the servo off and the bias starts (the
-* stage rails); every net gets a nodeset at the power-up's last value, and a DC sweep of vu then
-* turns the servo up, each point solved from the last (a plain op of the 135 dB stage in the
-* servo's loop is not found from ngspice's start). Nodesets again from the sweep's last point,
-* and the operating point at vu = -8 converges at once, as in benches/op_guard.inc.
+* stage rails); every net gets a nodeset at the power-up's last value. A DC sweep of h then takes
+* the stage from a gain of about one (n1 tied to n2, n2 to vref_cal, servo DC gain 1e-3) to its
+* own gain with the servo at 1e4, each point solved from the last: n2 stays near vref_cal all the
+* way and never leaves a rail, where a sweep of the servo's gain alone stopped. Nodesets again
+* from the sweep's last point, and the operating point with the homotopy gone (h = 30) converges
+* at once, as in benches/op_guard.inc.
 let vdd_dc = @vdd[dc]
 let vsrc_dc = @vsrc[dc]
 alter @vdd[pwl] = [ 0 0 20u $&vdd_dc ]
@@ -71,7 +78,8 @@ print d_tran
 .control
 delete all
 reset
-dc vu -20 -8 0.1
+alter vu dc = -8
+dc vh 3 16 0.05
 let d_dc = v(n2)[length(v(n2)) - 1] - v(vref_cal)[length(v(n2)) - 1]
 print d_dc
 .endc
