@@ -42,11 +42,12 @@ vbb0 bb0 0 {vdd}
 * servo in time; no transient runs with it on. The gain is the ratio of the nodes' own AC
 * voltages, which the servo does not enter.
 bsv 0 sv i = pow(10, min(v(u), v(h) - 18))*(v(vref_cal) - v(n2))
-* HOMOTOPY (bench side): conductances of 10^-h S from n1 to n2 and from n2 to vref_cal; at h = 3
-* the stage has a gain of about one, and they vanish as h rises (see the sweep below).
+* HOMOTOPY (bench side): conductances of 10^-h S from n1 to n2 and from n2 to vref_cal. At h = 3
+* (the power-up) the stage has a gain of about one and cannot rail; h = 30 (the held point) leaves
+* 1e-30 S, nothing against the stage's own 10 pS at n2.
 bg12 xota.n1 n2 i = pow(10, -v(h))*(v(xota.n1) - v(n2))
 bg2 n2 0 i = pow(10, -v(h))*(v(n2) - v(vref_cal))
-vh h 0 dc 30
+vh h 0 dc 3
 vu u 0 dc -20
 rsv sv sz 1meg
 csv sz 0 16p
@@ -57,19 +58,19 @@ rinn vinn_s vinn 1k
 
 .include "$ROOT/benches/cmpgain_nodes.inc"
 .control
-* OPERATING POINT: supplies and VIN ramp in 20 us with the servo off and the bias starts (the
-* stage rails); every net gets a nodeset at the power-up's last value. A DC sweep of h then takes
-* the stage from a gain of about one (n1 tied to n2, n2 to vref_cal, servo DC gain 1e-3) to its
-* own gain with the servo at 1e4, each point solved from the last: n2 stays near vref_cal all the
-* way and never leaves a rail, where a sweep of the servo's gain alone stopped. Nodesets again
-* from the sweep's last point, and the operating point with the homotopy gone (h = 30) converges
-* at once, as in benches/op_guard.inc.
+* OPERATING POINT: supplies and VIN ramp in 20 us with the servo off, h = 3, and the bias starts;
+* every net gets a nodeset at the power-up's last value. A DC sweep of h then takes the stage from
+* a gain of about one (servo DC gain 1e-3) to its own gain with the servo at 1e4, each point solved
+* from the last: n2 stays near vref_cal all the way and never leaves a rail, where a sweep of the
+* servo's gain alone stopped (design notes, cmpoff). Nodesets again from the sweep's last point,
+* and the operating point with the homotopy gone (h = 30) converges at once, as in
+* benches/op_guard.inc.
 let vdd_dc = @vdd[dc]
 let vsrc_dc = @vsrc[dc]
 alter @vdd[pwl] = [ 0 0 20u $&vdd_dc ]
 alter @vsrc[pwl] = [ 0 0 20u $&vsrc_dc ]
 save all
-tran 1u 60u
+tran 1u 40u
 let last = length(time) - 1
 let d_tran = v(n2)[last] - v(vref_cal)[last]
 print d_tran
@@ -79,7 +80,7 @@ print d_tran
 delete all
 reset
 alter vu dc = -8
-dc vh 3 16 0.05
+dc vh 3 16 0.1
 let d_dc = v(n2)[length(v(n2)) - 1] - v(vref_cal)[length(v(n2)) - 1]
 print d_dc
 .endc
@@ -88,6 +89,7 @@ print d_dc
 delete all
 reset
 alter vu dc = -8
+alter vh dc = 30
 op
 let held_uv = abs(v(n2) - v(vref_cal))*1e6
 let vref_v = v(vref_cal)
