@@ -50,7 +50,7 @@ def figures(text, names):
 
 def final_part(text):
     """The log after the last reset: in cmpgain.sp, the operating point and the .ac that give the
-    figures. The power-up and the servo's DC sweep before it only lead to the nodesets; a step of
+    figures. The power-up and the homotopy's DC sweep before it only lead to the nodesets; a step of
     theirs that fails leaves worse nodesets, and the operating point must then still converge by
     Newton's method from them (no gmin or source stepping, no transient fallback) and hold n2 at
     vref_cal, or the run fails."""

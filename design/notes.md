@@ -192,10 +192,10 @@ slow seed 1; nodesets from a power-up in which the stage rails did not help. A s
 the power-up cannot settle: the stage's DC gain is 135 dB with its first pole near 1 kHz, so any
 loop round it crosses over in the MHz, past the n2 and mirror poles, unless its gain is so low that
 its integrator takes seconds to remove a few millivolts.
-Fix: benches/cmpgain.sp takes the point by continuation. Power-up transient with the servo off
-(60 us), nodesets from its last point, a DC sweep that turns the servo's DC gain up from 1e-8 to 1e4
-(each point solved from the last, densest where the stage leaves its rail), nodesets again, then op
-(converges at once) and .ac at 0.01 Hz at that held point; n2 sits within 0.1 uV of vref_cal. The
+Fix: benches/cmpgain.sp takes the point by continuation: a power-up transient, nodesets from its
+last point, a DC sweep (first of the servo's gain, now of the homotopy of the next note but one),
+nodesets again, then op (converges at once) and .ac at 0.01 Hz at that held point; n2 sits within
+0.1 uV of vref_cal. The
 comparator's own offset runs in benches/cmpvos.sp (comparator, clock buffer, shifters only), and
 benches/cmpoff.py refers one through the other.
 
@@ -206,15 +206,34 @@ Cause: the replica's operating point, not the plan's estimate.
 Fix (bench): cmpvos.sp ramps about the corner's own vref_cal (vcm from cmpgain.sp). The comparator
 still decides there at slow (2.5 V, -20 C), with 1.1 V for its input pair and tail.
 
-**The servo's DC sweep does not reach the held point at slow, mismatch seed 1 (open).**
-Symptom: at slow seed 1 the sweep of the servo's gain stops where the stage leaves its rail (servo
-gain 1e-3 to 1e-2, inn moved about 1 mV) and the operating point after it is not found; an odd-power
-map of the gain, denser there, failed at slow seed 2 as well, a sweep in 0.02 decades ran out of time, and power-ups with the input 20 mV either side of VIN did not finish.
-Seed 1 at slow was held once (135.6 dB, n2 within 1 uV of vref_cal, inn 0.95 mV above VIN), from
-nodesets of a 300 us power-up with the servo on as a PI loop (k 1e-3, zero at 10 kHz), at 506 CPU
-s; that loop does not settle in 300 us either.
-Cause: not found. Where a step of the sweep fails at tt or fast, the operating point from the
-last good step still converges (tt seed 1, fast seed 1), at 130-180 CPU s against 36-51 s.
+**The servo's DC sweep did not reach the held point at slow, mismatch seed 1: a homotopy does.**
+Symptom: at slow seed 1 the sweep of the servo's gain stopped where the stage leaves its rail (servo
+DC gain 7.9e-4, vu = -15.1, inn moved about 1 mV) and the operating point after it was not found;
+tt seed 1 failed at the same step and was only rescued by the final op (132 CPU s against 36 s). An
+odd-power map of the gain failed at slow seed 2 as well, steps of 0.05 and 0.02 decades failed at
+the same point or ran out of time, and power-ups with the input 20 mV either side of VIN did not
+finish. Seed 1 at slow was held once (135.6 dB), from a 300 us power-up with the servo on as a PI
+loop (506 CPU s, not settled).
+Cause: on the way off the rail n1 must fall from 1.8 V to M12's gate voltage and M6 turn back on
+while the servo's gain hardly changes, so the internal nodes jump between two sweep points; every
+failed step then ran gmin and source stepping and the transient op, which destroyed the
+continuation and cost most of the run time. Any servo stable round the open 135 dB stage (first pole
+near 1 kHz) needs seconds to move inn by a millivolt, so a transient cannot do it either.
+Tried and dropped (slow, seeds 1 and 2, one run each):
+(1) a sweep of the servo's set point (vref_cal - v(off), off from the railed n2 - vref_cal to 0) at
+DC gain 1e4: the first step off the rail already failed, gmin and source stepping off or
+itl2 = 500 alike; n2 is no measure of the internal nodes while it sits on its rail.
+(2) the input ramped 6 mV up and 12 mV down in the power-up, nodesets where n2 crosses vref_cal,
+then the op with the servo on: the crossing lags the DC point by about 0.85 mV (1.8 mV against
+0.95 mV), the internal nodes are slewing there, and the op was not found.
+Fix: a homotopy in conductances. Two bench conductances of 10^-h S, n1 to n2 and n2 to vref_cal,
+and the servo's DC gain 10^(h-6) up to 1e4. The power-up runs at h = 3 (the stage has a gain of
+about one and cannot rail), then a DC sweep of h from 3 to 16 in tenths of a decade, each point
+solved from the last, nodesets, and the op at h = 30 (1e-30 S) converges at once. n2 stays near
+vref_cal all the way. All six runs met: slow 135.62 and 134.445 dB (0.0032 and 0.0012 uV), the
+same figures as before where the old sweep held (slow seed 2) and as the one long servo run (slow
+seed 1); cmpgain at slow seed 1: power-up 19 s, sweep 3.7 s, op and .ac 3 s (the 60 us power-up
+with the stage railed had taken 27 s, the failed step's fallbacks about 27 s).
 
 **The calibration ran to code 0: VOUT 11 mV from VIN at tt.**
 Symptom: startup bench, err_mv 11.3; n2 sat at 0 V through all seven decisions while vref_cal was at
