@@ -58,19 +58,19 @@ rinn vinn_s vinn 1k
 
 .include "$ROOT/benches/cmpgain_nodes.inc"
 .control
-* OPERATING POINT: supplies and VIN ramp in 20 us with the servo off, h = 3, and the bias starts;
-* every net gets a nodeset at the power-up's last value. A DC sweep of h then takes the stage from
-* a gain of about one (servo DC gain 1e-3) to its own gain with the servo at 1e4, each point solved
-* from the last: n2 stays near vref_cal all the way and never leaves a rail, where a sweep of the
-* servo's gain alone stopped (design notes, cmpoff). Nodesets again from the sweep's last point,
-* and the operating point with the homotopy gone (h = 30) converges at once, as in
-* benches/op_guard.inc.
+* OPERATING POINT: supplies and VIN ramp in 20 us with the servo off and h = 3, and the bias
+* starts; every net gets a nodeset at the power-up's last value (30 us). A DC sweep of h then takes
+* the stage from a gain of about one (servo DC gain 1e-3) to its own gain with the servo at 1e4,
+* each point solved from the last: n2 stays near vref_cal all the way and never leaves a rail,
+* where a sweep of the servo's gain alone stopped (design notes, cmpoff). Nodesets again from the
+* sweep's last point, and the operating point with the homotopy gone (h = 30) converges at once,
+* as in benches/op_guard.inc.
 let vdd_dc = @vdd[dc]
 let vsrc_dc = @vsrc[dc]
 alter @vdd[pwl] = [ 0 0 20u $&vdd_dc ]
 alter @vsrc[pwl] = [ 0 0 20u $&vsrc_dc ]
 save all
-tran 1u 40u
+tran 1u 30u
 let last = length(time) - 1
 let d_tran = v(n2)[last] - v(vref_cal)[last]
 print d_tran

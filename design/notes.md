@@ -230,10 +230,13 @@ Fix: a homotopy in conductances. Two bench conductances of 10^-h S, n1 to n2 and
 and the servo's DC gain 10^(h-6) up to 1e4. The power-up runs at h = 3 (the stage has a gain of
 about one and cannot rail), then a DC sweep of h from 3 to 16 in tenths of a decade, each point
 solved from the last, nodesets, and the op at h = 30 (1e-30 S) converges at once. n2 stays near
-vref_cal all the way. All six runs met: slow 135.62 and 134.445 dB (0.0032 and 0.0012 uV), the
-same figures as before where the old sweep held (slow seed 2) and as the one long servo run (slow
-seed 1); cmpgain at slow seed 1: power-up 19 s, sweep 3.7 s, op and .ac 3 s (the 60 us power-up
-with the stage railed had taken 27 s, the failed step's fallbacks about 27 s).
+vref_cal all the way, and no run needs gmin or source stepping. All seven runs met, with the same
+gains as before wherever the old sweep had held, and at slow seed 1 that of the one long servo run:
+tt 135.000/133.960 dB, slow 135.620/134.445, fast 132.776/131.912 (seeds 1/2), tt without mismatch
+134.45; vos_in_uv 0.0012-0.0044. Cost (power-up 30 us): 32-40 CPU s a run, 250 CPU s for the seven
+(signoff sim ... cmpoff --corner C --samples 2 -j 2, and --samples 0 at tt). In cmpgain at tt,
+seed 2: power-up 19 s, sweep 1.6 s, op and .ac 2.2 s; cmpvos 15 s. Before, the 60 us power-up with
+the stage railed took 27 s at slow, and a failed sweep step's fallbacks about as much again.
 
 **The calibration ran to code 0: VOUT 11 mV from VIN at tt.**
 Symptom: startup bench, err_mv 11.3; n2 sat at 0 V through all seven decisions while vref_cal was at
