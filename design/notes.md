@@ -237,6 +237,7 @@ tt 135.000/133.960 dB, slow 135.620/134.445, fast 132.776/131.912 (seeds 1/2), t
 (signoff sim ... cmpoff --corner C --samples 2 -j 2, and --samples 0 at tt). In cmpgain at tt,
 seed 2: power-up 19 s, sweep 1.6 s, op and .ac 2.2 s; cmpvos 15 s. Before, the 60 us power-up with
 the stage railed took 27 s at slow, and a failed sweep step's fallbacks about as much again.
+Slow seeds 3 and 4, outside the row, held as well (134.943 and 135.896 dB, no stepping).
 
 **The calibration ran to code 0: VOUT 11 mV from VIN at tt.**
 Symptom: startup bench, err_mv 11.3; n2 sat at 0 V through all seven decisions while vref_cal was at
