@@ -19,6 +19,9 @@
 * mirror-gate pole: gm9 / (2 pi (Cgs9 + Cgs10 + Cgs14 + Cgs14r + Cw)) = 3.6 uS / (2 pi 0.48 pF)
 *   = 1.2 MHz, four times the 1 nF crossover
 * m11 bias: vsg11 = vsd10 = vsg(m11r); vsd7 = vsg9 - vsg11 = 0.23 V against vdsat 0.13 V
+* supply edge: the mirror gates (ibf) follow VDDA through tau = R C = 2.6 MOhm x 12.6 pF = 33 us
+*   at tt (13 MOhm, about 170 us at slow), against a dip of the bias current lasting about 3 us on a
+*   1 us edge; m14's error then arrives slower than the 10 nF loop (34 kHz) can correct
 * LAYOUT: drawn by layout/ota.py (build/layout/ota.gds); the sign-off simulates its extraction,
 *   which replaces the estimated wire loads this schematic carried (no ideal element in it: LVS)
 .subckt ota vdda vss inp inn out trimp trimn park parkb n2 vref_cal ibias
@@ -27,9 +30,22 @@
 * One PMOS unit (12u/8u, 1 uA) sets the tail and the sink reference, and one NMOS unit (2u/20u,
 * 0.5 uA) sets the sinks, so I10 = (7/2 - 6/2) Iref = 0.5 uA is a ratio of unit counts.
 xmp0 ibias ibias vdda vdda sg13_hv_pmos w=12u l=8u ng=1       ; reference diode, one unit
-xmt cs ibias vdda vdda sg13_hv_pmos w=72u l=8u ng=6           ; tail 6 uA, six units
-xmpd nr ibias vdda vdda sg13_hv_pmos w=12u l=8u ng=1          ; sink reference 1 uA, one unit
-xmpc vcn ibias vdda vdda sg13_hv_pmos w=6u l=8u ng=1          ; 0.5 uA to cascode diode
+xmt cs ibf vdda vdda sg13_hv_pmos w=72u l=8u ng=6             ; tail 6 uA, six units
+xmpd nr ibf vdda vdda sg13_hv_pmos w=12u l=8u ng=1            ; sink reference 1 uA, one unit
+xmpc vcn ibf vdda vdda sg13_hv_pmos w=6u l=8u ng=1            ; 0.5 uA to cascode diode
+
+* SUPPLY-EDGE FILTER (row supply_step)
+* The bias block's current dips for a few us on a fast VDDA edge, and m14 carries k times the
+* difference of sink and tail currents, so the mirror gates hold their VSG through an RC to VDDA.
+* The resistor is four long PMOS in triode: 2.6 MOhm at tt, 13 MOhm at slow would need 10,000 to
+* 50,000 rppd squares. Its gates sit on vss, so its channel couples to ground: keep it short.
+xmrf1 ibias vss rf1 vdda sg13_hv_pmos w=0.3u l=10u ng=1         ; tau = R C = 33 us at tt
+xmrf2 rf1 vss rf2 vdda sg13_hv_pmos w=0.3u l=10u ng=1
+xmrf3 rf2 vss rf3 vdda sg13_hv_pmos w=0.3u l=10u ng=1
+xmrf4 rf3 vss ibf vdda sg13_hv_pmos w=0.3u l=10u ng=1
+xmcfa vdda ibf vdda vdda sg13_hv_pmos w=100u l=10u ng=10      ; gate oxide 4.6 fF/um2, three times the MIM
+xmcfb vdda ibf vdda vdda sg13_hv_pmos w=100u l=10u ng=10      ; 9 pF in all, beside 3.3 pF of mirror gates
+xmrfs ibias parkb ibf vdda sg13_hv_pmos w=1u l=0.5u ng=1       ; filter bypassed while parked: bias settled at power-up
 xmn0c nr vcn nr2 vss sg13_hv_nmos w=8u l=1u ng=1              ; at m5's density: reference vds = sinks' vds
 xmn0a nr2 nr nr3 vss sg13_hv_nmos w=4u l=10u ng=2             ; sink reference, two units
 xmn0b nr3 nr vss vss sg13_hv_nmos w=4u l=10u ng=2

@@ -24,9 +24,16 @@ import klayout.db as db  # noqa: E402
 # name, type, w (um, all fingers), l (um), ng, d g s b
 DEVICES = """
 mp0    p  12   8    1   ibias ibias vdda vdda
-mt     p  72   8    6   cs ibias vdda vdda
-mpd    p  12   8    1   nr ibias vdda vdda
-mpc    p  6    8    1   vcn ibias vdda vdda
+mt     p  72   8    6   cs ibf vdda vdda
+mpd    p  12   8    1   nr ibf vdda vdda
+mpc    p  6    8    1   vcn ibf vdda vdda
+mrf1   p  0.3  10   1   ibias vss rf1 vdda
+mrf2   p  0.3  10   1   rf1 vss rf2 vdda
+mrf3   p  0.3  10   1   rf2 vss rf3 vdda
+mrf4   p  0.3  10   1   rf3 vss ibf vdda
+mcfa   p  100  10   10  vdda ibf vdda vdda
+mcfb   p  100  10   10  vdda ibf vdda vdda
+mrfs   p  1    0.5  1   ibias parkb ibf vdda
 mn0c   n  8    1    1   nr vcn nr2 vss
 mn0a   n  4    10   2   nr2 nr nr3 vss
 mn0b   n  4    10   2   nr3 nr vss vss
@@ -218,7 +225,10 @@ def floorplan():
         dict(kind='n', items=['mn0c', 'm5', 'm6', 'm12', 'swm', 'sw13n', 'pd13', 'm13',
                               ('chain', ['msb1', 'msb2'])]),
         dict(kind='p', well='vdda', items=tail_row() + ['mpc']),
-        dict(kind='p', well='vdda', items=['m11r', 'm8r', 'm7', 'm8', 'm11', 'sw13p', 'sw14', 'pu14']),
+        dict(kind='p', well='vdda', items=['mcfa']),
+        dict(kind='p', well='vdda', items=['mcfb']),
+        dict(kind='p', well='vdda', items=['mrf1', 'mrf2', 'm11r', 'm8r', 'm7', 'm8', 'm11',
+                                           'sw13p', 'sw14', 'pu14', 'mrfs', 'mrf3', 'mrf4']),
     ] + [dict(kind='p', well='vdda', items=r) for r in mirror_rows()] + [
         dict(kind='p', well='cs', items=[r]) for r in pair_rows()]
 
