@@ -111,7 +111,7 @@ not move (por within 0.1 mV of ground throughout). At tt, on the 1 us fall, M14'
 g14) does not follow VDDA: VSG(M14) is 66 mV larger at the end of the edge and 190 mV smaller 2 us later,
 while n1, n2 and the folding nodes move by 120-190 mV, and M14's current swing is the deviation
 (a copy of the bench saving the OTA's nodes).
-Fix: none yet; the row stands in the pending list.
+Fix: a filter on the OTA's mirror-gate bias (next section).
 
 **The supplystep bench takes 215 / 405 / 227 CPU-s a corner (tt / slow / fast), not the minute aimed at.**
 Cause: the operating-point guard's power-up (600 us at 100 ns steps, 7,900-8,300 points) is nine tenths
@@ -123,6 +123,42 @@ benches/op_guard.inc would shorten every run-mode bench.
 at fast, 0.738 uA at slow); the excess is the first cut's, mostly the VCORE divider (see above).
 Not mended: halving the 25 nA pull-ups would not reach 1 uA by itself, and a smaller vnb current
 would move the headroom replica off the OTA input's current density.
+
+## OTA: supply-edge rejection
+
+**The bias current dips on a fast VDDA edge, and M14 carries 70 times a difference of it (row supply_step).**
+Symptom: the deviation of the section above (4.27 / 4.62 / 4.02 mV at tt / slow / fast against 2 mV).
+Cause, from a copy of the composed supplystep deck saving the OTA's and the bias block's nodes (plain
+ngspice, tt, the OTA's schematic, 3.84 mV there): on the 1 us fall the bias core's vn drops 35 mV and
+the OTA's reference diode loses 90 mV of VSG, so for 2-3 us the tail and the sink reference carry a
+fraction of their current. The tail follows at once, while the sinks follow through the pole of nr
+(about 3 pF of sink gates on their reference diode; nr recovers in about 1 us). M14 carries k (Is - It/2), a small
+difference, so the lag between the two swings VSG(M14) by +66 mV and then -200 mV (M14 nearly off for
+1.5 us), and the output takes the integral. On the 10 us edges the bias current sits about 11 % low
+for the whole edge (VSG of the reference diode -16 mV), which alone gave -2.0 mV at tt.
+Candidates, each on the same deck copy at tt (schematic OTA, plain `ngspice -b run.sp`, about 110 CPU-s
+a run), figure dev_mv:
+- 5 pF from VDDA to M14's gate: 3.34 mV. The gate is not the cause, and 5 pF moves the mirror-gate
+  pole (1.2 MHz, 0.48 pF) below the 1 nF crossover. Dropped.
+- 9 pF of PMOS gate from VDDA to the reference diode's node alone: 3.07 mV. tau = C / gm(mp0) is under
+  2 us, shorter than the dip. Dropped.
+- An RC on the mirror gates (ibf) with the reference diode outside it, ideal 1 MOhm and 20 pF (a
+  bound, not a design): 0.75 mV.
+- The same with four 0.3u/10u PMOS in triode (gates on vss) as the resistor: no capacitor 3.61 mV
+  (10 us edges worse, -3.0 mV, because the resistor's gate-to-channel capacitance ties ibf to ground);
+  with 3.7 pF of PMOS gate 1.51 mV; with 9 pF 0.91 mV; eight resistor devices and 9 pF 1.00 mV, two
+  and 9 pF 1.07 mV; eight and 18 pF 0.63 mV.
+Fix (kept): four 0.3u/10u PMOS in triode (2.6 MOhm at tt, 13 MOhm at slow, 2.3 MOhm at fast, each
+corner's VDDA and temperature) from the reference diode to ibf, 9 pF of PMOS gate (two 100u/10u devices,
+source, drain and well on VDDA) from ibf to VDDA, so tau = 33 us at tt beside the 3.3 pF of mirror
+gates; a 1u/0.5u PMOS on parkb bypasses the resistor while parked, so the bias settles at power-up as
+before and the calibration never runs on a filter that is still charging. rppd would need 10,000 to
+50,000 squares for the same resistance, and a MIM three times the area of the gate oxide.
+The capacitors are two new PMOS bands of ten 10u/10u fingers (the OTA grows from 109.8 x 200.8 um to
+109.8 x 236.0 um); the resistor devices and the bypass sit at the ends of the cascode band, each on its
+own diffusion, because a shared 0.3 um strip would leave Metal1 under its minimum area.
+supplystep bench, OTA extracted, `signoff sim signoff/mitrimbuffer.toml supplystep --corner C
+--samples 0 -j 1`: 1.31 / 1.46 / 1.23 mV at tt / slow / fast (183 / 354 / 159 CPU-s), por fires 0 times.
 
 ## Trim DAC
 
