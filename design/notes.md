@@ -158,7 +158,14 @@ The capacitors are two new PMOS bands of ten 10u/10u fingers (the OTA grows from
 109.8 x 236.0 um); the resistor devices and the bypass sit at the ends of the cascode band, each on its
 own diffusion, because a shared 0.3 um strip would leave Metal1 under its minimum area.
 supplystep bench, OTA extracted, `signoff sim signoff/mitrimbuffer.toml supplystep --corner C
---samples 0 -j 1`: 1.31 / 1.46 / 1.23 mV at tt / slow / fast (183 / 354 / 159 CPU-s), por fires 0 times.
+--samples 0 -j 1`: 1.31 / 1.47 / 1.23 mV at tt / slow / fast (183 / 297 / 159 CPU-s), por fires 0 times.
+The other rows on the same OTA, each `signoff sim` at one corner: loop at slow 64.5 / 73.3 deg at
+1 / 10 nF and pm_noload 61.8 / 62.6 deg, at fast 62.9 / 65.8 and 61.7 / 62.0 deg (least phase below
+crossover at 10 nF -157.7 and -163.2 deg), as before; gain at tt 132.4 dB; noise at tt 6.72 uVrms;
+iqrun at slow (nominal) M13 7.19 uA, M14 27.19 uA, VDDA 39.4 uA; biasup at slow 1.86 / 0 us (1 us
+and 1 ms ramps); startup at tt 0.0372 mV and t_ready 0.773 ms, as before; otaloop (the drawn OTA alone, LVS
+matched) at slow 62.7 / 70.3 deg, as before. benches/op_nodes.inc is typed out again for the new nets
+(scripts/op_nodes.py).
 
 ## Trim DAC
 
