@@ -40,6 +40,10 @@ cporm por_n_m 0 5f
 .include "$ROOT/benches/run_mode.inc"
 
 .save v(vout) v(vin) v(vout_m) v(vin_m)
+* The input steps stay out of the power-up that finds the operating point (reset brings them back).
+.control
+alter @vstep[pwl] = [ 0 0 1 0 ]
+.endc
 .include "$ROOT/benches/op_guard.inc"
 .control
 if $opbad > 0

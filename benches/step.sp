@@ -20,6 +20,10 @@ radc vout 0 60k
 .include "$ROOT/benches/run_mode.inc"
 
 .save v(vout) v(vin)
+* The input steps stay out of the power-up that finds the operating point (reset brings them back).
+.control
+alter @vstep[pwl] = [ 0 0 1 0 ]
+.endc
 .include "$ROOT/benches/op_guard.inc"
 .control
 if $opbad > 0

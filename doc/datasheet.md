@@ -43,7 +43,7 @@ logic is stock sg13g2 cells. The OTA core is drawn (layout/ota.py); the other bl
 | vdda | supply | 2.5 V to 3.6 V, the analog rail |
 | vss | supply | ground |
 | vcore | supply | 1.08 V to 1.32 V, the logic's rail |
-| vin | input | the 1.2 V reference, from 10 kOhm; 2 pF on chip |
+| vin | input | the 1.2 V reference, from 10 kOhm; 2 pF on chip; may arrive after the rails (por waits for it) |
 | vout | output | to the off-chip 1 nF to 10 nF (0.05 Ohm series resistance) and the ADC (20 uA) |
 | clk | input | 1 MHz on VCORE, into a stock input cell (sg13g2_buf_1); it must run whenever DONE is low and may stop once DONE is high |
 | done | output | high once the offset is trimmed and VOUT has had its counted time to settle |
@@ -66,8 +66,8 @@ resistors and capacitors worst case, VCORE 1.08 V) and fast (ff, 3.6 V, 85 C, be
 
 ## Calibration sequence
 
-por holds the logic in reset, and the level shifters in their safe state, until VDDA, VCORE, the
-bias and the input stage's headroom are all good, and for 50 us after that. While reset, the output
+por holds the logic in reset, and the level shifters in their safe state, until VDDA, VCORE, VIN,
+the bias and the input stage's headroom are all good, and for 50 us after that. While reset, the output
 stage is parked, both OTA inputs sit on VIN and the code is 64. The sequence then runs on CLK:
 
 | step | clocks | what happens |
@@ -78,6 +78,13 @@ stage is parked, both OTA inputs sit on VIN and the code is 64. The sequence the
 | close | 2 | the input mux returns inn to the output, then the output stage is released |
 | ready | 450 | VOUT charges from 0 V and settles (1.5 times the slow corner's charge and settle at 10 nF) |
 | done | | DONE rises; the comparator clock has stopped, and nothing switches afterwards |
+
+VIN may arrive after the rails: por waits for VIN to pass its VIN-good threshold (0.99 V to 1.07 V
+over the corners, with hysteresis: lost below 0.89 V to 0.99 V), then runs its 50 us timer. VIN must
+have reached its final value by the end of that timer, as a bandgap rising in 50 us does. A lost VIN
+re-asserts reset, and the calibration runs again when VIN returns. Steps of VDDA inside 2.5 V to
+3.6 V, with edges of 1 us or slower, are not a power-up: por holds and the output stays within 2 mV
+(rows supply_step_por and supply_step below).
 
 From the supply reaching 2.5 V to DONE with VOUT within 1 mV of VIN took 0.74 ms to 0.86 ms over
 the corners (table below; limit 1.2 ms). When any of the supervised conditions is lost, por parks
