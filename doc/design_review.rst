@@ -292,22 +292,22 @@ outside the project.
      - A VIN-good term in por from its VIN follower (threshold near 1.1 V, with hysteresis); a lost
        VIN re-asserts reset and so recalibrates. The port contract states VIN's sequencing.
      - own row vin_late (bench vinlate, tt, in CI); make vin-late at slow and fast (sweeps/)
-     - @V1@
+     - Fixed: por's VIN-good term (good at 1.03 / 1.07 / 0.99 V, lost at 0.94 / 0.99 / 0.89 V, tt / slow / fast, bias and por alone). vin_late in CI of c3644b4: not read (that CI failed before signoff printed its rows; vinlate at tt by signoff sim of b151e28: 0.0372 mV, DONE raised, por released 111 us after VIN starts); make vin-late (sweeps/vin-late.txt, recorded at e85216f, before the last OTA change): slow 0.0169 mV, fast 0.0522 mV, DONE raised, por released 161 / 74 us after VIN starts.
    * - V2
      - A supply rise inside the rated range fires por: VDDA 3.3 V to 2.5 V and back after 200 us with
        2 us or 10 us edges, the output parks and VOUT falls 145 mV at tt.
      - high
-     - @V2FIX@
+     - The path, found with a run, was not xcts: the VIN follower's Miller capacitor threw its output by about a volt on the edge and the VCORE check's tap crossed VCORE; its capacitor now goes to VDDA. The remaining 4.0-4.6 mV came from the bias current's dip on the edge, which the mirror multiplies by 70 into M14: the mirror gates now take their bias through an RC to VDDA (four long PMOS in triode, 9 pF of PMOS gate, bypassed while parked), drawn in the OTA.
      - own rows supply_step_por and supply_step (bench supplystep, every corner, both directions,
        1 us and 10 us edges)
-     - @V2@
+     - Met by signoff sim at each corner (OTA extracted, commit 5218267): 1.31 / 1.47 / 1.23 mV at tt / slow / fast, por fired 0 times (4.27 / 4.62 / 4.02 mV before the filter). Not yet through a passing CI: the CI of c3644b4 failed on the step bench (V7).
    * - V3
      - cmp_referred at slow is the bench's state: the servo sits at its limit (inn - inp = +119 mV),
        n2 at 2 mV, M6 off, a state the calibration never visits; seed 2 found no operating point.
      - medium
-     - @V3FIX@
+     - The gain to n2 from a true DC point held by continuation (a 30 us power-up with two bench conductances that keep the stage off its rail, a DC sweep that removes them while a bench servo holds n2 at vref_cal, then op and .ac); the comparator's own offset in a deck of its own with its clock driver and shifters at vref_cal's common mode (1.34-1.53 V, not the 0.9 V of the plan); benches/cmpoff.py refers one through the other.
      - cmp_referred (cmpoff, every corner, seeds 1-2)
-     - @V3@
+     - Met by signoff sim at each corner with seeds 1-2 (commit e69bb58): 0.0034 / 0.0013 uV at tt, 0.0032 / 0.0012 at slow, 0.0044 / 0.0016 at fast, gain to n2 131.9-135.6 dB; about 4 CPU-minutes for the row's runs against 52 before. Not yet through a passing CI.
    * - V4
      - CI does not fit a 2-core machine: 357 CPU-minutes of simulation (CI of 72691c2), about 180
        minutes on 2 cores against CI's 120.
@@ -317,7 +317,7 @@ outside the project.
        their operating point from a 300 us power-up at 1 nF; trim and tempco at 5 us a code; the
        comparator's benches cut; each planted fault aimed at its shortest check.
      - the README's table of CPU-minutes per bench (scripts/ci_minutes.py in .ci/run)
-     - @V4@
+     - Not met. The CI of c3644b4 (failed, V7) spent, by its run folders (scripts/ci_minutes.py): start-up 104.2 CPU-minutes (15 runs, longest 10.6), calibration 91.6 (13, longest 11.1), trim 78.7, step 52.5 (three runs of up to 26 minutes, V7), tempco 20.7, loop 18.6, the rest under 10 each; with eight runs on eight cores a whole-buffer run at slow took 10.4-11.1 minutes. Attempts and figures in signoff/pending (ci_time) and the design notes.
    * - V5
      - The vos_cal run voided by "time reversal" (fast, 1 ms ramp, seed 2) is the tool's: the kept
        deck reran with five reversals and 0.1125 mV.
@@ -326,7 +326,7 @@ outside the project.
        shim keeps no time; the logic counts the clock edges it took and the outputs that did not
        reach the circuit, and the bench compares them with CLK's own count.
      - vos_cal and own row cal_edges (every run of vos_cal); make verilator-check
-     - @V5@
+     - Fixed: vos_cal at fast, 1 ms ramp, seed 2 read 0.120 mV in the run folders of the CI of c3644b4 (which failed, V7), with 0 edge faults; every run of the three whole-buffer benches now runs the logic in Verilator and prints its edge counts (cal_edges and startup_edges: 0 in every run of that CI; vinlate had not run when it was read). The Icarus deck stays as tests/cases/cal_reversal.
    * - V6
      - Smaller: no bench covers the loop without the ADC load (61.8 / 62.6 deg at slow); the comment
        on cmp in rtl/sar_cal.sv had the sense backwards; the vref_cal replica's load copy scales with
@@ -337,7 +337,20 @@ outside the project.
        comment corrected; the loop bench prints the least phase below crossover (phmin_deg); the
        replica and the doublet are left for the next compensation work.
      - pm_noload; loop bench
-     - @V6@
+     - pm_noload read in the run folders of the CI of c3644b4 (which failed, V7): 61.8 / 62.0 deg (tt), 61.8 / 62.6 (slow), 61.7 / 62.0 (fast) at 1 / 10 nF; least phase below crossover at 10 nF -161.4 / -157.7 / -163.2 deg (tt / slow / fast), printed by the loop bench; the comment on cmp corrected (80bfa2d). The replica's load copy and the doublet: open for the next compensation work.
+   * - V7
+     - Found by the CI of c3644b4 (this round's own, not the review's): the step bench's 0.8 V
+       sustained-slew step takes VIN to 0.4 V, below por's new VIN-good threshold (lost at 0.89-0.99 V),
+       so por parks the output mid-run: at tt the run took 27 minutes and its falling "slew" read
+       0.99 mV/us (the parked output drained by the ADC load), at fast a slew measure found no
+       crossing and voided the run (t_settle then has no value), at slow the run reached the
+       30-minute limit. The 0.2 V steps (1.2 V to 1.0 V) also sit only 10 mV above the slow
+       corner's lost threshold.
+     - high
+     - Open: the step bench's input must stay inside VIN's operating range (steps above 1.2 V, or
+       the sustained slew read from the power-up's charge), with its run time inside the budget.
+     - t_settle, slew (stretch): step bench
+     - Open (signoff/pending, step_bench); CI is red until it is mended.
 
 Recorded runs
 -------------

@@ -441,6 +441,26 @@ the 0.2 us step limit, the rest the code's edges. The planted faults are aimed a
 checks: the logic's at the reset test (make logic, seconds), the trim DAC's at the trim bench (three
 runs) instead of the 14-minute logic bench.
 
+**The step bench at slow printed its failing values after the power-up was cut to 300 us.**
+Symptom: in the CI run of d1c5c8c (stopped early), step at slow printed t_settle_us = 1000,
+the guard's failing value, while loop, noise and gain at slow passed their guards. Cause: the bench's
+input source steps by -0.2 V at 101 us, inside the power-up that finds the operating point; with 600
+us the follower had settled on it by the end, with 300 us (and, at slow, the mirror filter's 170 us
+added by the supply-step fix) it had not, and the guard read more than 10 mV. Fix: step and
+model_step hold their input steps flat during the power-up (reset restores them for the steps).
+Also met: a local run with a stale build/layout (the OTA drawn before the filter) stopped at once
+on ".nodeset syntax error" for the filter's nets; CI rebuilds the layout first.
+
+**The step bench's slew step goes below VIN-good: CI of c3644b4 failed on t_settle (review V7).**
+Symptom: step at tt ran 27 minutes and printed t_settle 93 us and a falling sustained slew of 0.99
+mV/us; at fast a slew measure found no crossing and the run was voided (t_settle without a value);
+at slow the run reached signoff's 30-minute limit. Cause: the bench steps VIN from 1.2 V to 0.4 V
+for the sustained slew (2.1-2.6 ms), below por's VIN-good threshold added for V1 (lost at 0.89-0.99
+V); por parks the output, which the ADC load then drains at 1 mV/us, and the timer and shifters
+switch in the middle of the run. The 0.2 V steps to 1.0 V also sit only 10 mV above the slow
+corner's lost threshold. Fix: open (signoff/pending, step_bench): the bench's input must stay inside
+VIN's range (steps above 1.2 V, or the sustained slew read from the power-up's charge).
+
 **Every whole-buffer bench in Verilator; without any breakpoint pair the runs stopped after a decision.**
 With the logic in Verilator (calibration bench first, then start-up and vinlate, so that the three
 whole-buffer benches run one logic image and each prints its edge counts, benches/logic_edges.inc),

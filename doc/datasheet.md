@@ -189,6 +189,11 @@ trimn, which puts the model's falling-step overshoot at about 1.4 mV against the
 
 Each of these is listed in signoff/pending with its reason and the attempts made.
 
+- The figures above are from the CI of 72691c2, before the changes of the review of the landed
+  design (VIN-good, the OTA's supply filter, the comparator bench, the Verilator whole-buffer
+  benches); the CI of c3644b4 did not pass (the step bench's slew step goes below VIN-good), and
+  this table is renewed from the next CI that passes.
+
 - vos_cal: at fast, 1 ms ramp, seed 2, ngspice's co-simulation with Icarus reports a time reversal
   at a clock edge and the run is voided; the run goes on and prints 0.1125 mV. The other 11 runs
   are met.
