@@ -341,9 +341,9 @@ outside the project.
    * - V7
      - Found by the CI of c3644b4 (this round's own, not the review's): the step bench's 0.8 V
        sustained-slew step takes VIN to 0.4 V, below por's new VIN-good threshold (lost at 0.89-0.99 V),
-       so por parks the output mid-run: at tt the run took 27 minutes and its falling "slew" read
+       so por parks the output mid-run: at tt the run took 21 minutes and its falling "slew" read
        0.99 mV/us (the parked output drained by the ADC load), at fast a slew measure found no
-       crossing and voided the run (t_settle then has no value), at slow the run reached the
+       crossing and voided the run (t_settle then has no value), at slow the run gave no figures within the
        30-minute limit. The 0.2 V steps (1.2 V to 1.0 V) also sit only 10 mV above the slow
        corner's lost threshold.
      - high

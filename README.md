@@ -42,9 +42,9 @@ supply edges, the comparator's referred offset taken from a held DC point, the w
 with the logic in Verilator, the loop without the ADC load). The CI of c3644b4 (`.ci/run` on a clean
 clone, 2026-12-26) did not pass: the step bench's sustained-slew step takes VIN from 1.2 V to 0.4 V,
 below por's new VIN-good threshold, so por parks the output in the middle of the run; at tt the run
-took 27 minutes and printed t_settle 93 us with a falling "slew" of 0.99 mV/us (the parked output
+took 21 minutes and printed t_settle 93 us with a falling "slew" of 0.99 mV/us (the parked output
 drained by the ADC load), at fast a slew measure found no crossing and voided the run, and at slow
-the run reached signoff's 30-minute limit (signoff/pending, step_bench). The figures of this round
+the run gave no figures within signoff's 30-minute limit (signoff/pending, step_bench). The figures of this round
 measured bench by bench are in design/notes.md, each with its command and corner; those of that CI
 run (whole-buffer runs, loop, gain, noise) are quoted in the review table (doc/design_review.rst,
 fifth round).

@@ -452,9 +452,9 @@ Also met: a local run with a stale build/layout (the OTA drawn before the filter
 on ".nodeset syntax error" for the filter's nets; CI rebuilds the layout first.
 
 **The step bench's slew step goes below VIN-good: CI of c3644b4 failed on t_settle (review V7).**
-Symptom: step at tt ran 27 minutes and printed t_settle 93 us and a falling sustained slew of 0.99
+Symptom: step at tt ran 21 minutes and printed t_settle 93 us and a falling sustained slew of 0.99
 mV/us; at fast a slew measure found no crossing and the run was voided (t_settle without a value);
-at slow the run reached signoff's 30-minute limit. Cause: the bench steps VIN from 1.2 V to 0.4 V
+at slow the run gave no figures within signoff's 30-minute limit. Cause: the bench steps VIN from 1.2 V to 0.4 V
 for the sustained slew (2.1-2.6 ms), below por's VIN-good threshold added for V1 (lost at 0.89-0.99
 V); por parks the output, which the ADC load then drains at 1 mV/us, and the timer and shifters
 switch in the middle of the run. The 0.2 V steps to 1.0 V also sit only 10 mV above the slow
