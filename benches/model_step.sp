@@ -5,17 +5,17 @@ model_step: the 0.2 V input steps at 10 nF, the model beside the transistors, as
 * bench's load (10 nF with 0.05 Ohm, the ADC's 60 kOhm) and share the control lines of run mode (the
 * model draws no current from them); each is measured as the step bench measures. The steps come
 * 400 us apart, not 1 ms: the transistors settle within 100 us at tt and read the same settling
-* times here as in the step bench (93.03 and 62.73 us, schematic blocks with the OTA extracted,
-* signoff sim signoff/mitrimbuffer.toml step --corner tt); the 0.8 V slew steps are left out.
+* times here as in the step bench, which reaches its steps after the power-up charge.
 .include "$ROOT/circuits/mitrimbuffer_analog.spice"
 .param code=64
 
 * SUPPLIES AND INPUT
-* VIN falls 1.2 -> 1.0 V at 100 us and rises back at 500 us, with 1 us edges.
+* VIN rises 1.1 -> 1.3 V at 100 us and falls back at 500 us, with 1 us edges, inside VIN's range
+* as in the step bench.
 vdd vdda 0 {vdd}
 vcc vcore 0 {vcore}
-vsrc vsrc 0 dc 1.2
-vstep vstep vsrc pwl(0 0 100u 0 101u -0.2 500u -0.2 501u 0)
+vsrc vsrc 0 dc 1.1
+vstep vstep vsrc pwl(0 0 100u 0 101u 0.2 500u 0.2 501u 0)
 rsrc vstep vin 10k
 rsrcm vstep vin_m 10k
 
@@ -35,7 +35,7 @@ cporm por_n_m 0 5f
 * The model's output starts at VIN for the operating point: from 0 V the residual is 1.2 V, where
 * the pair's tanh and n2's rates are flat, and the whole deck's operating point failed (gmin and
 * source stepping) with the transistors beside it.
-.nodeset v(vout_m)=1.2 v(vin_m)=1.2
+.nodeset v(vout_m)=1.1 v(vin_m)=1.1
 
 .include "$ROOT/benches/run_mode.inc"
 
@@ -57,19 +57,19 @@ end
 tran 0.2u 900u
 let e = abs(v(vout)-v(vin))
 let em = abs(v(vout_m)-v(vin_m))
-meas tran e_dn find e at=499u
-meas tran e_up find e at=899u
-meas tran t_dn when e=1m cross=last from=101u to=499u
-meas tran t_up when e=1m cross=last from=501u to=899u
-meas tran em_dn find em at=499u
-meas tran em_up find em at=899u
-meas tran tm_dn when em=1m cross=last from=101u to=499u
-meas tran tm_up when em=1m cross=last from=501u to=899u
+meas tran e_up find e at=499u
+meas tran e_dn find e at=899u
+meas tran t_up when e=1m cross=last from=101u to=499u
+meas tran t_dn when e=1m cross=last from=501u to=899u
+meas tran em_up find em at=499u
+meas tran em_dn find em at=899u
+meas tran tm_up when em=1m cross=last from=101u to=499u
+meas tran tm_dn when em=1m cross=last from=501u to=899u
 * A step that never settles inside its window reads 1000 us.
-let tdn = (t_dn - 100u)*1e6
-let tup = (t_up - 500u)*1e6
-let tmdn = (tm_dn - 100u)*1e6
-let tmup = (tm_up - 500u)*1e6
+let tup = (t_up - 100u)*1e6
+let tdn = (t_dn - 500u)*1e6
+let tmup = (tm_up - 100u)*1e6
+let tmdn = (tm_dn - 500u)*1e6
 if e_dn > 1m
   let tdn = 1000
 end

@@ -37,14 +37,16 @@ vb5 b5 0 pulse(0 {vdd} {tlead+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tco
 vbb5 bb5 0 pulse({vdd} 0 {tlead+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
 vb6 b6 0 pulse(0 {vdd} {tlead+64*tcode} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
 vbb6 bb6 0 pulse({vdd} 0 {tlead+64*tcode} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
-vcal cal 0 0
-vcalb calb 0 pwl(0 0 20u {vdd})
-vpark park 0 0
-vparkb parkb 0 pwl(0 0 20u {vdd})
+* Calibrating and parked until 60 us, as the shifters hold them during power-up: the OTA's mirror
+* bias filter (about 33 us at tt) is bypassed while parked and has settled when the loop closes.
+vcal cal 0 pwl(0 0 20u {vdd} 60u {vdd} 60.1u 0)
+vcalb calb 0 pwl(0 0 60u 0 60.1u {vdd})
+vpark park 0 pwl(0 0 20u {vdd} 62u {vdd} 62.1u 0)
+vparkb parkb 0 pwl(0 0 62u 0 62.1u {vdd})
 
 .save v(vout) v(vin) v(vdda)
-* Steps of at most 0.2 us, as in the trim bench (see there)
-.tran 0.2u {tlead+128*tcode}
+* Steps of at most 0.5 us, as in the trim bench (see there)
+.tran 0.2u {tlead+128*tcode} 0 0.5u
 .control
 * SEARCH AT 27 C
 * The offset at the end of each code's slot, on the run's 0.2 us grid (tlead 350 us, tcode 5 us).

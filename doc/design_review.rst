@@ -347,10 +347,24 @@ outside the project.
        30-minute limit. The 0.2 V steps (1.2 V to 1.0 V) also sit only 10 mV above the slow
        corner's lost threshold.
      - high
-     - Open: the step bench's input must stay inside VIN's operating range (steps above 1.2 V, or
-       the sustained slew read from the power-up's charge), with its run time inside the budget.
-     - t_settle, slew (stretch): step bench
-     - Open (signoff/pending, step_bench); CI is red until it is mended.
+     - VIN stays inside 1.1-1.3 V: the bench is one transient from power-up, where the follower
+       charges 10 nF from 0 V (the sustained rising slew, 0.5 V to 1.0 V), then VIN steps 1.1 V to
+       1.3 V and back (t_settle, and the falling slew on the 0.2 V fall); model_step takes the same
+       steps.
+     - t_settle, slew (stretch): step bench; model_settle: model bench
+     - Fixed by signoff sim (OTA extracted): t_settle 98.2 / 169.8 / 66.6 us, sustained slew 6.0 /
+       4.4 / 8.2 mV/us (tt / slow / fast), model_settle 8.6 % at tt; the slow run 5.2 minutes against
+       30 or more.
+   * - V8
+     - Found by the CI of c3644b4: trim_step_seeds missed at slow, seed 1 (0.298 mV, codes 0-8) and
+       trim_tempco at slow, seed 5 (1.315 mV). The signal-path benches held the OTA unparked from
+       power-up, so the mirror bias filter of V2 was never bypassed and still charged at -20 C when
+       the codes began (350 us) and when the cold point was read (380 us).
+     - medium
+     - trim, tempco, mismatch and iqrun hold calibrate and park for their first 60 us, as the
+       shifters do during power-up, so the filter is bypassed until the loop closes, as in the IP.
+     - trim_step_seeds, trim_tempco, vos_raw, iq, iq_seeds
+     - Fixed by signoff sim at slow: trim seed 1 0.199 mV, tempco seed 5 0.159 mV.
 
 Recorded runs
 -------------

@@ -194,17 +194,17 @@ def trim_steps(vos_mv):
 
 
 def step_edges(time, vin):
-    """(t_fall, t_rise): VIN's first fall through the middle of the 0.2 V step, then its rise,
+    """(t_rise, t_fall): VIN's first rise through the middle of the 0.2 V step, then its fall,
     interpolated between samples."""
-    mid = vin[0] - 0.1
+    mid = vin[0] + 0.1
     edges = []
     for k in range(1, len(time)):
         a, b = vin[k - 1] - mid, vin[k] - mid
-        if (not edges and a >= 0 > b) or (edges and a <= 0 < b):
+        if (not edges and a <= 0 < b) or (edges and a >= 0 > b):
             edges.append(time[k - 1] + a / (a - b) * (time[k] - time[k - 1]))
             if len(edges) == 2:
                 return tuple(edges)
-    raise DataError("VIN does not fall by 0.2 V and rise back")
+    raise DataError("VIN does not rise by 0.2 V and fall back")
 
 
 def settle_time(time, err, start, stop, band=1e-3):
@@ -315,11 +315,11 @@ def plot_trim(plt, curves, runs, out):
 def plot_step(plt, curves, runs, out):
     d = curves[0]
     time, vin, vout = d["time"], d["vin"], d["vout"]
-    t_fall, t_rise = step_edges(time, vin)
+    t_rise, t_fall = step_edges(time, vin)
     err = [o - i for o, i in zip(vout, vin)]
     fig, axes = plt.subplots(2, 2, figsize=(7, 4.6), sharey="row",
                              gridspec_kw={"height_ratios": [3, 2]})
-    for col, (edge, end, name) in enumerate([(t_fall, t_rise, "falling"), (t_rise, time[-1], "rising")]):
+    for col, (edge, end, name) in enumerate([(t_rise, t_fall, "rising"), (t_fall, time[-1], "falling")]):
         span = [(t, i, o, e) for t, i, o, e in zip(time, vin, vout, err) if edge - 20e-6 <= t <= edge + 300e-6]
         us = [(s[0] - edge) * 1e6 for s in span]
         top, low = axes[0][col], axes[1][col]

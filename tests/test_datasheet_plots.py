@@ -63,19 +63,19 @@ def good_folder(folder):
     return str(folder)
 
 
-def step_rows(tau=15e-6):
-    """0.2 V steps with their middles at 100 us (down) and 1.1 ms (up), the output following with one
-    time constant from there."""
+def step_rows(tau_rise=15e-6, tau_fall=25e-6):
+    """0.2 V steps with their middles at 100 us (up, 1.1 V to 1.3 V) and 1.1 ms (down), the output
+    following with one time constant from there."""
     rows = []
     for k in range(1051):
         t = k * 2e-6
-        vin = 1.1 if k in (50, 550) else 1.0 if 50 < k < 550 else 1.2      # 4 us edges
+        vin = 1.2 if k in (50, 550) else 1.3 if 50 < k < 550 else 1.1      # 4 us edges
         if k < 50:
-            vout = 1.2
+            vout = 1.1
         elif k < 550:
-            vout = 1.0 + 0.2 * math.exp(-(t - 100e-6) / tau)
+            vout = 1.3 - 0.2 * math.exp(-(t - 100e-6) / tau_rise)
         else:
-            vout = 1.2 - 0.2 * math.exp(-(t - 1.1e-3) / tau)
+            vout = 1.1 + 0.2 * math.exp(-(t - 1.1e-3) / tau_fall)
         rows.append((t, vout, vin))
     return rows
 
@@ -209,13 +209,22 @@ def test_trim_steps():
 
 
 def test_step_settling_of_one_time_constant():
-    time, vout, vin = zip(*step_rows(tau=15e-6))
-    t_fall, t_rise = dp.step_edges(time, vin)
-    assert t_fall == pytest.approx(100e-6) and t_rise == pytest.approx(1.1e-3)
-    err = [o - i for o, i in zip(vout, vin)]
-    expected = 15e-6 * math.log(0.2 / 1e-3)              # 79.5 us
-    assert dp.settle_time(time, err, t_fall, t_rise) == pytest.approx(expected, abs=0.5e-6)
-    assert dp.settle_time(time, err, t_rise, time[-1]) == pytest.approx(expected, abs=0.5e-6)
+    for tau_rise, tau_fall in ((15e-6, 25e-6), (25e-6, 15e-6)):
+        time, vout, vin = zip(*step_rows(tau_rise, tau_fall))
+        t_rise, t_fall = dp.step_edges(time, vin)
+        assert t_rise == pytest.approx(100e-6) and t_fall == pytest.approx(1.1e-3)
+        err = [o - i for o, i in zip(vout, vin)]
+        rise = tau_rise * math.log(0.2 / 1e-3)             # 79.5 us at 15 us
+        fall = tau_fall * math.log(0.2 / 1e-3)
+        assert dp.settle_time(time, err, t_rise, t_fall) == pytest.approx(rise, abs=0.5e-6)
+        assert dp.settle_time(time, err, t_fall, time[-1]) == pytest.approx(fall, abs=0.5e-6)
+
+
+def test_step_that_only_falls_fails():
+    time = [k * 2e-6 for k in range(100)]
+    vin = [1.3 if k < 50 else 1.1 for k in range(100)]
+    with pytest.raises(dp.DataError, match="rise"):
+        dp.step_edges(time, vin)
 
 
 def test_plots_are_drawn_small_and_named(tmp_path):

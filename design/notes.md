@@ -458,8 +458,15 @@ at slow the run gave no figures within signoff's 30-minute limit. Cause: the ben
 for the sustained slew (2.1-2.6 ms), below por's VIN-good threshold added for V1 (lost at 0.89-0.99
 V); por parks the output, which the ADC load then drains at 1 mV/us, and the timer and shifters
 switch in the middle of the run. The 0.2 V steps to 1.0 V also sit only 10 mV above the slow
-corner's lost threshold. Fix: open (signoff/pending, step_bench): the bench's input must stay inside
-VIN's range (steps above 1.2 V, or the sustained slew read from the power-up's charge).
+corner's lost threshold. Fix: VIN stays inside 1.1-1.3 V. The bench is now one transient from
+power-up: the supplies and VIN (1.1 V) ramp in 20 us, por releases the shifters, and the follower
+charges 10 nF from 0 V, the IP's own power-up charge, where the sustained rising slew is read
+(0.5 V to 1.0 V); VIN then rises to 1.3 V at 800 us and falls back at 1.8 ms. The falling slew is
+read on the 0.2 V fall (20-80 %), the largest fall inside VIN's range. model_step takes the same
+1.1-1.3 V steps. By signoff sim, OTA extracted: t_settle 98.2 / 169.8 / 66.6 us (rising the slower),
+sustained slew 6.0 / 4.4 / 8.2 mV/us (tt / slow / fast); the slow run took 5.2 minutes, tt and fast
+about 2 each, against 21-30. With the step limited to 1 us (0.2 us before) the slow run printed
+the same figures to 0.2 us and took 5.2 minutes against 8.8 (the machine loaded alike).
 
 **Every whole-buffer bench in Verilator; without any breakpoint pair the runs stopped after a decision.**
 With the logic in Verilator (calibration bench first, then start-up and vinlate, so that the three
@@ -612,3 +619,15 @@ first evaluation. Dropped; the edge count caught it.
 
 **The shim keeps its last outputs in a static array**, so two d_cosim instances loading the same
 library would share it: one instance a library (the benches have one).
+
+**trim_step_seeds and trim_tempco missed at slow in the CI of c3644b4 (0.298 mV and 1.315 mV).**
+Symptom: trim at slow, seed 1: the steps of codes 0-8 read 0.30 mV falling to 0.21 mV, the rest
+0.17 mV; tempco at slow, seed 5: 1.3 mV. Cause: the signal-path benches (trim, tempco, mismatch,
+iqrun) held the OTA unparked from power-up, so the mirror bias filter added for supply_step was never
+bypassed and charged through its triode PMOS. At -20 C and ss its time constant is several times the
+33 us of tt, so the offset still drifted when trim's codes began at 350 us and when tempco read its
+cold point at 380 us. In the IP the output is parked during calibration, the filter bypassed, and it
+has settled when the loop closes. Fix: the four benches hold calibrate and park for the first 60 us,
+as the shifters do during power-up, then close the loop (mux first, output 2 us later). By signoff
+sim at slow: trim seed 1 0.199 mV (0.298 before), tempco seed 5 0.159 mV (1.315 before).
+
