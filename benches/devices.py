@@ -13,7 +13,9 @@ same nets. On a schematic netlist the deck runs as written.
 
 The deck runs once in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST in front of its circuit;
 the figures it prints (name = number) are printed again. $ROOT is the project's root, in the deck
-and, for ngspice, in the files it includes. Exits non-zero when ngspice fails.
+and, for ngspice, in the files it includes. Exits non-zero when ngspice fails, unless the bench's
+operating-point guard (benches/op_guard.inc) said that it found no operating point and the deck
+printed its failing values: the errors of that search are then the circuit's, not the run's.
 """
 import glob
 import os
@@ -23,6 +25,8 @@ import sys
 
 PROBE = re.compile(r'@n\.((?:[\w]+\.)*)(x\w+)\.n(sg13_\w+)\[(\w+)\]', re.I)
 FIGURE = re.compile(r'^(\w+) = (\S+)\s*$')
+GUARD = re.compile(r'^op_guard: no operating point held', re.M)
+ERROR = re.compile(r'^Error|simulation\(s\) aborted|[Tt]imestep too small', re.M)
 
 
 def subckts(text):
@@ -134,17 +138,31 @@ def main():
     with open(log, 'w') as f:
         r = subprocess.run(['ngspice', '-b', deck], stdout=f, stderr=subprocess.STDOUT, cwd=work,
                            env=dict(os.environ, ROOT=root))
-    text = open(log).read()
-    if r.returncode != 0 or re.search(r'^Error|simulation\(s\) aborted|[Tt]imestep too small', text, re.M):
-        sys.stderr.write('devices.py: ngspice failed in %s:\n%s\n' % (log, '\n'.join(
-            l for l in text.split('\n') if 'rror' in l or 'trouble' in l or 'too small' in l)[:2000]))
-        return 1
-    figures = [l for l in text.split('\n') if FIGURE.match(l)]
-    if not figures:
-        sys.stderr.write('devices.py: no figure in %s\n' % log)
+    try:
+        figures = judge(open(log).read(), r.returncode)
+    except RunError as e:
+        sys.stderr.write('devices.py: %s in %s\n' % (e, log))
         return 1
     print('\n'.join(figures))
     return 0
+
+
+class RunError(Exception):
+    pass
+
+
+def judge(text, returncode):
+    """The figure lines of a run's log. An ngspice error or a non-zero exit fails the run, except
+    after the guard's line: what follows it are the failing values the bench printed."""
+    guarded = GUARD.search(text)
+    if returncode != 0 or (ERROR.search(text) and not guarded):
+        raise RunError('ngspice failed:\n' + '\n'.join(
+            l for l in text.split('\n') if 'rror' in l or 'trouble' in l or 'too small' in l)[:2000])
+    figures = [l for l in text[guarded.end():].split('\n') if FIGURE.match(l)] if guarded else \
+        [l for l in text.split('\n') if FIGURE.match(l)]
+    if not figures:
+        raise RunError('no figure')
+    return figures
 
 
 if __name__ == '__main__':

@@ -36,12 +36,14 @@ vb1 b1 0 0
 vbb1 bb1 0 pwl(0 0 20u {vdd})
 vb0 b0 0 0
 vbb0 bb0 0 pwl(0 0 20u {vdd})
-* Calibrating and parked until 60 us, as the shifters hold them during power-up: the OTA's mirror
-* bias filter (about 33 us at tt) is bypassed while parked and has settled when the loop closes.
-vcal cal 0 pwl(0 0 20u {vdd} 60u {vdd} 60.1u 0)
-vcalb calb 0 pwl(0 0 60u 0 60.1u {vdd})
-vpark park 0 pwl(0 0 20u {vdd} 62u {vdd} 62.1u 0)
-vparkb parkb 0 pwl(0 0 62u 0 62.1u {vdd})
+* Calibrating and parked from 25 us to 60 us, as the logic holds them before it closes the loop: the
+* OTA's mirror bias filter (about 33 us at tt) is bypassed while parked and has settled when the
+* output is released. Both are low through the supply ramp: raised there, they stopped some of the
+* trim bench's seeds at 14-23 us (timestep too small at vin).
+vcal cal 0 pwl(0 0 25u 0 25.1u {vdd} 60u {vdd} 60.1u 0)
+vcalb calb 0 pwl(0 0 20u {vdd} 25u {vdd} 25.1u 0 60u 0 60.1u {vdd})
+vpark park 0 pwl(0 0 25u 0 25.1u {vdd} 62u {vdd} 62.1u 0)
+vparkb parkb 0 pwl(0 0 20u {vdd} 25u {vdd} 25.1u 0 62u 0 62.1u {vdd})
 
 * END OF THE RUN, read back so that an aborted run prints no figure
 vstop tstop 0 300u

@@ -27,9 +27,9 @@ set cl_bench = "$&cl_c"
 alter @cl[capacitance] = 1n
 save all
 tran 1u 300u 0 100n
-set opbad = 0
-if abs(v(vout)[length(time)-1] - v(vin)[length(time)-1]) > 10m
-  set opbad = 1
+set opbad = 1
+if abs(v(vout)[length(time)-1] - v(vin)[length(time)-1]) < 10m
+  set opbad = 0
 end
 .endc
 .include "$ROOT/benches/op_nodes.inc"
@@ -37,10 +37,15 @@ end
 delete all
 reset
 alter @cl[capacitance] = $cl_bench
+* A failed solution leaves no vout, so the guard is passed only by a check that reads one.
 if $opbad = 0
+  set opbad = 1
   op
-  if abs(v(vout)-v(vin)) > 10m
-    set opbad = 1
+  if abs(v(vout)-v(vin)) < 10m
+    set opbad = 0
   end
+end
+if $opbad > 0
+  echo "op_guard: no operating point held, failing values follow"
 end
 .endc

@@ -43,12 +43,14 @@ vb5 b5 0 pulse(0 {vdd} {tlead+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tco
 vbb5 bb5 0 pulse({vdd} 0 {tlead+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
 vb6 b6 0 pulse(0 {vdd} {tlead+64*tcode} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
 vbb6 bb6 0 pulse({vdd} 0 {tlead+64*tcode} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
-* Calibrating and parked until 60 us, as the shifters hold them during power-up: the OTA's mirror
-* bias filter (about 33 us at tt) is bypassed while parked and has settled when the loop closes.
-vcal cal 0 pwl(0 0 20u {vdd} 60u {vdd} 60.1u 0)
-vcalb calb 0 pwl(0 0 60u 0 60.1u {vdd})
-vpark park 0 pwl(0 0 20u {vdd} 62u {vdd} 62.1u 0)
-vparkb parkb 0 pwl(0 0 62u 0 62.1u {vdd})
+* Calibrating and parked from 25 us to 60 us, as the logic holds them before it closes the loop: the
+* OTA's mirror bias filter (about 33 us at tt) is bypassed while parked and has settled when the
+* output is released. Both are low through the supply ramp: raised there, they stopped some seeds
+* at 14-23 us (timestep too small at vin).
+vcal cal 0 pwl(0 0 25u 0 25.1u {vdd} 60u {vdd} 60.1u 0)
+vcalb calb 0 pwl(0 0 20u {vdd} 25u {vdd} 25.1u 0 60u 0 60.1u {vdd})
+vpark park 0 pwl(0 0 25u 0 25.1u {vdd} 62u {vdd} 62.1u 0)
+vparkb parkb 0 pwl(0 0 20u {vdd} 25u {vdd} 25.1u 0 62u 0 62.1u {vdd})
 
 
 .save v(vout) v(vin)

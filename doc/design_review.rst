@@ -361,10 +361,24 @@ outside the project.
        power-up, so the mirror bias filter of V2 was never bypassed and still charged at -20 C when
        the codes began (350 us) and when the cold point was read (380 us).
      - medium
-     - trim, tempco, mismatch and iqrun hold calibrate and park for their first 60 us, as the
-       shifters do during power-up, so the filter is bypassed until the loop closes, as in the IP.
-     - trim_step_seeds, trim_tempco, vos_raw, iq, iq_seeds
-     - Fixed by signoff sim at slow: trim seed 1 0.199 mV, tempco seed 5 0.159 mV.
+     - trim, tempco, mismatch and iqrun hold calibrate and park from 25 us to 60 us (park to 62 us),
+       after the supply ramp, so the filter is bypassed until the loop closes, as in the IP. Raised
+       from 0 V with the supply, they stopped trim at tt, seeds 8 and 9, at 16.4 us in the CI of
+       cec252f (timestep too small at vin).
+     - trim_step_seeds, trim_tempco, vos_raw, iq_seeds, m13_floor
+     - Fixed by signoff sim: trim seed 1 at slow 0.199 mV, tempco seed 5 at slow 0.159 mV; all 33
+       trim runs ended, largest step 0.206 mV.
+   * - V9
+     - Found by the CI of cec252f: the planted fault m14_sized_for_15ua was not caught. gain at fast
+       gave no value after 14.4 minutes: the faulty follower held VOUT at the end of the power-up,
+       the operating-point search failed and left no vout, the guard's check then read nothing and
+       did not fire, and benches/devices.py voided the run on ngspice's errors.
+     - high
+     - The guard passes only on a check that reads a vout and prints a line when it fails;
+       devices.py takes the failing values printed after that line and still fails a run with
+       errors and no such line.
+     - faults (m14_sized_for_15ua on gain); tests/test_devices.py
+     - Fixed; see the next CI.
 
 Recorded runs
 -------------

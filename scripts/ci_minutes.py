@@ -4,12 +4,16 @@
 Usage: python3 scripts/ci_minutes.py build/signoff/mitrimbuffer [more folders]
 
 Each simulation runs in a folder of its own holding run.log.cmd (written as the run starts) and run.log
-(written to its end). A run's time is the one file's time less the other's: wall time of one process
-on one thread, which is its CPU time while the machine has a core for each worker. The folders are
-grouped by their path under the given folder without the last part (spec/startup, and so on).
+(written to its end); a command bench holds command.log.cmd and command.log instead. A run's time is
+the one file's time less the other's: wall time of one process, which is its CPU time while the
+machine has a core for each worker and the process runs one thread. A folder that holds other run
+folders below it (a planted fault's whole sign-off run) is not counted itself, so that no time is
+counted twice; its runs are. The folders are grouped by their path under the given folder without
+the last part (spec/startup, and so on).
 
 Prints one line per group (runs, minutes, the longest run), the sum and the longest run of all, as a
 Markdown table. Exits 1 when a folder holds no run, a run has no log or a log older than its start.
+A run stopped by a time-out is counted to its log's last write, which can be short of its end.
 """
 import os
 import sys
@@ -19,27 +23,36 @@ class RunError(Exception):
     pass
 
 
+MARKERS = (("run.log.cmd", "run.log"), ("command.log.cmd", "command.log"))
+
+
 def runs(top):
-    """[(group, run, seconds)] of every run folder under top."""
+    """[(group, run, seconds)] of every run folder under top that holds no run folder below it."""
     if not os.path.isdir(top):
         raise RunError("%s is not a folder" % top)
-    found = []
+    marked = []
     for here, dirs, files in os.walk(top):
         dirs.sort()
-        if "run.log.cmd" not in files:
+        for start_name, log_name in MARKERS:
+            if start_name in files:
+                marked.append((here, start_name, log_name))
+    folders = {m[0] for m in marked}
+    found = []
+    for here, start_name, log_name in marked:
+        if any(f.startswith(here + os.sep) for f in folders):
             continue
-        start = os.path.getmtime(os.path.join(here, "run.log.cmd"))
-        log = os.path.join(here, "run.log")
+        start = os.path.getmtime(os.path.join(here, start_name))
+        log = os.path.join(here, log_name)
         if not os.path.isfile(log):
-            raise RunError("%s has no run.log: the run did not write its log" % here)
+            raise RunError("%s has no %s: the run did not write its log" % (here, log_name))
         seconds = os.path.getmtime(log) - start
         if seconds < 0:
-            raise RunError("%s: run.log is older than run.log.cmd" % here)
+            raise RunError("%s: %s is older than %s" % (here, log_name, start_name))
         rel = os.path.relpath(here, top)
         group = os.path.dirname(rel) or rel
         found.append((group, os.path.basename(rel), seconds))
     if not found:
-        raise RunError("no run folder (run.log.cmd) under %s" % top)
+        raise RunError("no run folder (run.log.cmd or command.log.cmd) under %s" % top)
     return found
 
 

@@ -11,14 +11,14 @@ import ci_minutes  # noqa: E402
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "ci_minutes.py")
 
 
-def make_run(top, rel, seconds, log=True):
+def make_run(top, rel, seconds, log=True, name="run.log"):
     d = os.path.join(top, rel)
-    os.makedirs(d)
-    cmd = os.path.join(d, "run.log.cmd")
+    os.makedirs(d, exist_ok=True)
+    cmd = os.path.join(d, name + ".cmd")
     open(cmd, "w").write("ngspice -b run.sp\n")
     os.utime(cmd, (1000.0, 1000.0))
     if log:
-        path = os.path.join(d, "run.log")
+        path = os.path.join(d, name)
         open(path, "w").write("done\n")
         os.utime(path, (1000.0 + seconds, 1000.0 + seconds))
 
@@ -79,3 +79,26 @@ def test_table_printed_in_minutes(tmp_path):
     assert r.returncode == 0
     assert "| mitrimbuffer/spec/step | 2 | 2.0 | 1.5 (tt) |" in r.stdout
     assert "| all | 2 | 2.0 | 1.5 (mitrimbuffer/spec/step/tt) |" in r.stdout
+
+
+def test_command_benches_counted_and_a_fault_run_not_twice(tmp_path):
+    top = str(tmp_path / "mitrimbuffer")
+    make_run(top, "spec/gain/tt", 60, name="command.log")
+    make_run(top, "spec/gain/fast", 540, name="command.log")
+    make_run(top, "faults/m14", 700)                                 # the fault's whole run
+    make_run(top, "faults/m14/run/spec/gain/fast", 600, name="command.log")
+    make_run(top, "faults/reset", 5, name="command.log")
+    groups, total, longest = ci_minutes.table(ci_minutes.runs(top))
+    assert groups["spec/gain"][:2] == (2, pytest.approx(600))
+    assert groups["faults/m14/run/spec/gain"][1] == pytest.approx(600)
+    assert groups["faults"][:2] == (1, pytest.approx(5))
+    assert total == pytest.approx(1205)
+    assert longest == (pytest.approx(600), "faults/m14/run/spec/gain/fast")
+
+
+def test_command_bench_without_its_log_fails(tmp_path):
+    top = str(tmp_path / "c")
+    make_run(top, "spec/model/tt", 10, log=False, name="command.log")
+    with pytest.raises(ci_minutes.RunError, match="command.log"):
+        ci_minutes.runs(top)
+

@@ -1,5 +1,7 @@
 """benches/devices.py: a device probe is summed over the extracted fingers on its nets, left alone on a
-schematic, and refused where the fingers do not add up or the nets name two devices."""
+schematic, and refused where the fingers do not add up or the nets name two devices; a run's log
+gives its figures only where ngspice did not fail, or where the operating-point guard said so
+before the failing values."""
 import os
 import sys
 
@@ -59,3 +61,38 @@ def test_twin_devices_refused(tmp_path):
     twin = SCHEMATIC.replace(".ends", "xm4 vss in out vss sg13_hv_nmos w=1u l=1u\n.ends")
     with pytest.raises(SystemExit, match="shares its nets"):
         devices.rewrite(DECK, setup(tmp_path, EXTRACTED, twin))
+
+
+GUARD = "op_guard: no operating point held, failing values follow\n"
+OP_ERROR = "Error: Transient op failed, timestep too small\n"
+
+
+def test_clean_log_gives_its_figures():
+    text = "Circuit: gain\ni_m13_ua = 15.5\nnoise = 3\nadc_db = 132.4\n"
+    assert devices.judge(text, 0) == ["i_m13_ua = 15.5", "noise = 3", "adc_db = 132.4"]
+
+
+def test_error_without_guard_fails():
+    with pytest.raises(devices.RunError, match="ngspice failed"):
+        devices.judge(OP_ERROR + "adc_db = 132.4\n", 0)
+    with pytest.raises(devices.RunError, match="ngspice failed"):
+        devices.judge("adc_db = 132.4\nac simulation(s) aborted\n", 0)
+
+
+def test_guard_keeps_only_the_failing_values_after_it():
+    text = "i_m13_ua = 15.5\n" + OP_ERROR + GUARD + "i_m13_ua = 0\nadc_db = -999\n"
+    assert devices.judge(text, 0) == ["i_m13_ua = 0", "adc_db = -999"]
+
+
+def test_guard_without_figures_or_with_a_crash_fails():
+    with pytest.raises(devices.RunError, match="no figure"):
+        devices.judge(OP_ERROR + GUARD, 0)
+    with pytest.raises(devices.RunError, match="ngspice failed"):
+        devices.judge(OP_ERROR + GUARD + "adc_db = -999\n", 1)
+
+
+def test_empty_or_garbled_log_fails():
+    for text in ("", "adc_db: 132.4\nadc_db=\n"):
+        with pytest.raises(devices.RunError, match="no figure"):
+            devices.judge(text, 0)
+

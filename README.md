@@ -36,70 +36,58 @@ stops its comparator clock. Devices: sg13_hv MOS, cap_cmim and rppd; logic: stoc
 
 ## Results
 
-**Not renewed yet.** The table below is from the CI of 72691c2, before this round's changes (por's
-VIN-good term and its VIN follower compensated to VDDA, the OTA's mirror bias filtered against fast
-supply edges, the comparator's referred offset taken from a held DC point, the whole-buffer benches
-with the logic in Verilator, the loop without the ADC load). The CI of c3644b4 (`.ci/run` on a clean
-clone, 2026-12-26) did not pass: the step bench's sustained-slew step takes VIN from 1.2 V to 0.4 V,
-below por's new VIN-good threshold, so por parks the output in the middle of the run; at tt the run
-took 21 minutes and printed t_settle 93 us with a falling "slew" of 0.99 mV/us (the parked output
-drained by the ADC load), at fast a slew measure found no crossing and voided the run, and at slow
-the run gave no figures within signoff's 30-minute limit (signoff/pending, step_bench). The figures of this round
-measured bench by bench are in design/notes.md, each with its command and corner; those of that CI
-run (whole-buffer runs, loop, gain, noise) are quoted in the review table (doc/design_review.rst,
-fifth round).
-
-Every figure below is from the CI run on a clean clone of commit 72691c2 (`.ci/run`, 2026-12-25,
-3822 s on 8 cores with other simulations on the machine for most of it: `signoff run
-signoff/mitrimbuffer.toml`, then `signoff run signoff/ota.toml`), unless the run column says
-otherwise. The CI of 5334dd5 (the same benches; 4422 s, two other simulations on the machine
-throughout) gave every row the same values and the same verdicts. Corners: tt 3.3 V 27 C; slow ss 2.5 V -20 C (res, cap wcs); fast ff 3.6 V 85 C (res,
-cap bcs). "extracted OTA" means the OTA core simulated from its drawn layout's extraction
-(build/layout/ota.gds, capacitance of the wiring included) with every other block from its
-schematic; signoff prints such a row as "met on the schematic", since the other blocks have no
-layout. Where a row runs seeds or ramps, the cell gives the range over them. Verdicts:
-mitrimbuffer SIGNOFF OPEN (all that fails is in signoff/pending; the four planted faults caught),
-ota SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the same figures as min, typ and max.
+Every figure below is from the CI run on a clean clone of commit @CI@ (`.ci/run`, 2026-12-26, @SECS@ s
+on 8 cores: `signoff run signoff/mitrimbuffer.toml`, then `signoff run signoff/ota.toml`), unless the
+source column says otherwise. Corners: tt 3.3 V 27 C; slow ss 2.5 V -20 C (res, cap wcs); fast ff
+3.6 V 85 C (res, cap bcs). "extracted OTA" means the OTA core simulated from its drawn layout's
+extraction (build/layout/ota.gds, capacitance of the wiring included) with every other block from
+its schematic; signoff prints such a row as "met on the schematic", since the other blocks have no
+layout. Where a row runs seeds or ramps, the cell gives the range over them. Verdicts: mitrimbuffer
+SIGNOFF OPEN (all that fails is in signoff/pending; the four planted faults caught), ota SIGNOFF
+PASS. The datasheet (doc/datasheet.md) gives the same figures as min, typ and max.
 
 | row | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
-| buffer_tt, buffer, t_ready | startup.err_mv / t_ready_ms, 10 nF, nominal and seeds 1-2 at 100 us and 1 ms ramps | <= 1 mV / <= 1.2 ms | 0.037-0.134 / 0.798-0.860 | 0.017-0.073 / 0.737-0.806 | 0.040-0.113 / 0.764-0.825 | extracted OTA |
-| vos_cal | cal.vos_abs_mv, 1 nF, seeds 1-2, 100 us and 1 ms ramps | <= 0.5 mV | 0.037-0.134 | 0.019-0.073 | 0.040-0.113 (3 of 4 runs; pending, tool: see below) | extracted OTA |
-| iq | cal.iq_ua, nominal (seeds 1-2: 50.0, 54.6) | <= 60 uA (tt) | 51.3 | 38.3-42.7 (seeds) | 66.1-70.8 (seeds) | extracted OTA |
-| pm | loop.pm_deg, 1 nF / 10 nF | >= 50 deg | 63.7 / 68.7 | 64.5 / 73.3 | 62.8 / 65.8 | extracted OTA |
-| ota_pm | otaloop.pm_deg, the drawn OTA alone, 1 nF / 10 nF | >= 50 deg | 63.5 / 68.6 | 62.7 / 70.3 | 64.0 / 66.6 | extracted OTA (signoff/ota.toml) |
+| buffer_tt, buffer, t_ready | startup.err_mv / t_ready_ms, 10 nF, nominal and seeds 1-2 at 100 us and 1 ms ramps | <= 1 mV / <= 1.2 ms | 0.004-0.102 / 0.772-0.853 | 0.017-0.076 / 0.731-0.802 | 0.013-0.120 / 0.750-0.819 | extracted OTA |
+| vos_cal | cal.vos_abs_mv, 1 nF, seeds 1-2, 100 us and 1 ms ramps | <= 0.5 mV | 0.004-0.102 | 0.021-0.076 | 0.013-0.120 | extracted OTA |
+| cal_edges, startup_edges, vin_late_edges (and _nominal) | clock edges the logic took twice or lost, plus outputs that did not reach the circuit, every whole-buffer run | 0 | 0 | 0 | 0 | extracted OTA, logic in Verilator |
+| iq | cal.iq_ua, nominal (seeds 1-2: 50.1, 53.2) | <= 60 uA (tt) | 51.3 | 38.5-41.4 (seeds) | 66.1-69.3 (seeds) | extracted OTA |
+| pm | loop.pm_deg, 1 nF / 10 nF | >= 50 deg | 63.7 / 68.7 | 64.5 / 73.3 | 62.9 / 65.8 | extracted OTA |
+| pm_noload | loop.pm_noload_deg, ADC load removed, 1 nF / 10 nF | >= 50 deg | 61.8 / 62.0 | 61.8 / 62.6 | 61.7 / 62.0 | extracted OTA |
+| ota_pm | otaloop.pm_deg, the drawn OTA alone, 1 nF / 10 nF | >= 50 deg | 63.6 / 68.7 | 62.7 / 70.3 | 64.1 / 66.6 | extracted OTA (signoff/ota.toml) |
 | gain | gain.adc_db, 60 kOhm load (M13 at 15.5 / 7.4 / 26.7 uA) | >= 95 dB | 132.4 | 124.2 | 120.1 | extracted OTA |
-| t_settle | step.t_settle_us, 0.2 V steps, 10 nF | <= 800 us | 93.0 | 150.7 | 64.7 | extracted OTA |
+| t_settle | step.t_settle_us, 0.2 V steps 1.1 V to 1.3 V and back, 10 nF (falling 63.0 / 56.6 / 59.3 us) | <= 800 us | 98.2 | 169.8 | 66.6 | extracted OTA |
 | noise | noise.vn_uvrms, 1 Hz-1 kHz, 10 nF, .noise | <= 10 uVrms | 6.72 | 6.20 | 7.40 | extracted OTA |
-| psrr (stretch) | psrr.psrr50_db | >= 60 dB | 91.6 | 93.8 | 86.2 | extracted OTA |
-| slew (stretch) | step.slew_vus, sustained (boost apart: 10.3 / 8.7 / 11.5 mV/us) | >= 10 mV/us | 5.6 | 4.1 | 7.8 | extracted OTA, missed |
-| trim_step, trim_step_seeds | trim.step_max_mv, nominal and 10 seeds | <= 0.25 mV | 0.158-0.204 | 0.156-0.210 | 0.163-0.201 | extracted OTA |
-| trim_range (stretch), vos_raw | trim.range_mv; mismatch.vos_mv sigma of 30 seeds | goal trim_cover >= 4 | 9.68-10.69; sigma 0.514 mV | 9.48-10.70 | 9.99-10.84 | trim_cover 19.8 |
-| trim_tempco | tempco.vos_max_mv, 27 C code held at -20 C and 85 C, 5 seeds | <= 0.5 mV | 0.011-0.058 | 0.025-0.074 | 0.014-0.051 | extracted OTA |
-| iq_seeds | iqrun.iq_ua, 10 seeds (and slow's 10 for m13_floor) | <= 60 uA (tt) | 47.3-58.5 | 36.1-46.4 | | extracted OTA |
-| m13_floor | iqrun.i_m13_ua, 10 seeds | >= 2 uA (slow) | 12.1-22.1 | 4.26-13.5 | | extracted OTA |
-| bias_start | biasup.t_bias_us, 1 us / 1 ms ramps | <= 100 us | 1.83 / 0 | 1.93 / 0 | 1.79 / 0 | schematic (no OTA in it) |
+| psrr (stretch) | psrr.psrr50_db | >= 60 dB | 91.6 | 93.9 | 86.2 | extracted OTA |
+| slew (stretch) | step.slew_vus, the slower edge: rising, sustained, on the power-up charge (falling 0.2 V step: 10.5 / 8.7 / 11.9 mV/us; rising 0.2 V step with the boost: 15.6 / 12.7 / 19.5) | >= 10 mV/us | 6.0 | 4.4 | 8.2 | extracted OTA, missed |
+@TRIM@
+| bias_start | biasup.t_bias_us, 1 us / 1 ms ramps | <= 100 us | 1.77 / 0 | 1.86 / 0 | 1.72 / 0 | schematic (no OTA in it) |
 | por_vcore | porvcore.vcore_release_v | 0.95-1.07 V | 1.019 | 1.021 | 1.017 | schematic (no OTA in it) |
-| vin_late, vin_late_done | vinlate.vos_abs_mv / done, 1 nF, VIN rising from 300 us after VDDA, nominal | <= 0.5 mV / 1 (tt) | 0.037 / 1 | 0.017 / 1 | 0.052 / 1 | extracted OTA; `signoff sim` of b151e28 (slow and fast: make vin-late, sweeps/vin-late.txt) |
-| supply_step_por, supply_step | supplystep.por_fires / dev_mv, 10 nF, VDDA 2.5 <-> 3.6 V, 1 us and 10 us edges | 0 / <= 2 mV | 0 / 4.27 | 0 / 4.62 | 0 / 4.02 | extracted OTA; `signoff sim` of b151e28; supply_step pending |
-| cmp_referred | cmpoff.vos_in_uv, seeds 1-2 | <= 50 uV | 0.002-0.003 | 222.8 (seed 1); seed 2 stopped | 0.002-0.006 | extracted OTA; pending, see below |
-| model_settle | model.settle_err_pct, the 0.2 V steps at 10 nF (falling 68.01 against 62.73 us, rising 96.59 against 93.03 us) | <= 15 % (tt) | 8.41 | | | model against the extracted OTA |
+| vin_late, vin_late_done | vinlate.vos_abs_mv / done, 1 nF, VIN rising from 300 us after VDDA, nominal | <= 0.5 mV / 1 (tt) | 0.0372 / 1 | 0.0169 / 1 | 0.0522 / 1 | extracted OTA; slow and fast: make vin-late at e85216f (sweeps/vin-late.txt) |
+| supply_step_por, supply_step | supplystep.por_fires / dev_mv, 10 nF, VDDA 2.5 <-> 3.6 V, 1 us and 10 us edges | 0 / <= 2 mV | 0 / 1.31 | 0 / 1.47 | 0 / 1.23 | extracted OTA |
+| cmp_referred | cmpoff.vos_in_uv, seeds 1-2 | <= 50 uV | 0.0011-0.0037 | 0.0011-0.0035 | 0.0015-0.0076 | extracted OTA |
+| model_settle | model.settle_err_pct, the 0.2 V steps at 10 nF (rising 106.60 against 98.16 us, falling 65.32 against 61.84 us) | <= 15 % (tt) | 8.60 | | | model against the extracted OTA |
 | logic_bench, logic_reset_x | logic.failures (seven raw offsets around the model, and the reset test) / logic.reset_unknowns | 0 / 0 (tt) | 0 / 0 | | | model with the RTL in Icarus; RTL |
 | flow_violations, flow_setup, flow_hold | flow.violations / setup_slack_ns / hold_slack_ns, worst of slow and fast, 5 % derate | 0 / >= 0 / >= 0 | 0 / 798.6 / 0.100 | | | the logic routed by the stock OpenROAD flow |
 
-Not met or not run, each with its reason in signoff/pending: cmp_referred (at slow the bench's
-servo left n2 off vref_cal, so the gain to n2 read 37 dB and the referred offset 222.8 uV; seed 2
-stopped in its operating point; tool: the comparator's transient stalls, tests/cases/cmpoff_stall);
-vos_cal at fast, 1 ms ramp, seed 2 (tool: d_cosim's Icarus shim reports "time reversal" at a clock
-edge and signoff voids the run, which printed 0.1125 mV; tests/cases/cal_reversal); the slew
-stretch row; the clock pin in the whole-buffer runs on transistors, which take the clock in the
-logic's event domain (the pin is in the IP's netlist and the bench around the model drives it);
-CI's time, 64 minutes against the 25 aimed at (design review T7). supply_step: VOUT moves 4.0-4.6 mV on a 1 us
-VDDA edge with por held, because M14's gate lags the edge (design notes). Crossed corners
-(slow-cold, fast-hot at 2.5 V, passives against transistors) are in sweeps/crossings.txt, from the
-schematic OTA with its estimated wire loads (commit e2cc82e). The OTA core: DRC zero violations,
-LVS 56 devices and 12 ports matched, 22,043 um^2, LU.b worst 16.26 um from a tie (layout/README.md,
+Not met, or not built yet, each with its reason in signoff/pending: the slew stretch row (4.4-8.2
+mV/us sustained, against 10; the slew-rate enhancer of the later work is not built yet); the
+power-down mode of the later work; the clock pin in the whole-buffer runs on transistors, which take
+the clock in the logic's event domain (the pin is in the IP's netlist and the bench around the model
+drives it); CI's time (below). Crossed corners (slow-cold, fast-hot at 2.5 V, passives against
+transistors) are in sweeps/crossings.txt, from the schematic OTA with its estimated wire loads
+(commit e2cc82e). The OTA core: DRC zero violations, LVS matched, @AREA@ um^2 (layout/README.md,
 doc/ota_layout.png).
+
+### CI's time
+
+CI of @CI@ took @SECS@ s on 8 cores (the shell's children: @CPU@ CPU-minutes in all, builds and
+layout included). Its simulation, by run folder (scripts/ci_minutes.py: each run's wall time, which
+is its CPU time while every worker has a core; the planted faults' runs included), is @SUM@
+CPU-minutes against the 200 aimed at, and its longest run took @LONG@ minutes against 10
+(signoff/pending, ci_time).
+
+@MINUTES@
 
 ## Port contract
 

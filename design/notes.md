@@ -630,4 +630,20 @@ cold point at 380 us. In the IP the output is parked during calibration, the fil
 has settled when the loop closes. Fix: the four benches hold calibrate and park for the first 60 us,
 as the shifters do during power-up, then close the loop (mux first, output 2 us later). By signoff
 sim at slow: trim seed 1 0.199 mV (0.298 before), tempco seed 5 0.159 mV (1.315 before).
+In the CI of cec252f trim at tt, seeds 8 and 9, then stopped at 16.4 us ("timestep too small",
+trouble at vin), inside the supply ramp, with calibrate and park raised from 0 V with VDDA. Park
+alone through the ramp (calibrate low) stopped six other seeds at 14-23 us; with both low through
+the ramp, as before, and raised from 25 us to 60 us (park to 62 us), all 33 trim runs ended, largest
+step 0.206 mV (slow, seed 5; signoff sim signoff/mitrimbuffer.toml trim, every corner, seeds 1-10).
+tempco, mismatch and iqrun take the same timing.
+
+**The planted fault m14_sized_for_15ua went uncaught in the CI of cec252f: gain at fast voided.**
+Symptom: "no item of spec:gain went from pass to fail", because gain at fast gave no value (the
+command exited with "Transient op failed, timestep too small"); the run took 14.4 minutes. Cause:
+with the power-up at 1 nF and 300 us the faulty follower still held VOUT within 10 mV at fast, so
+the guard let the operating-point search run; the search failed and left no vout, the guard's
+second check (VOUT more than 10 mV from VIN) then read nothing and did not fire, and benches/devices.py
+voided the run on ngspice's errors. Fix: op_guard.inc passes only on a check that reads a vout and
+prints a line when it fails; devices.py takes the values printed after that line, the bench's
+failing values, and still fails a run with errors and no such line (tests/test_devices.py).
 

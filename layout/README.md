@@ -18,7 +18,8 @@ that differs (sizes, finger counts, nets, capacitor areas, any ideal element).
 | 4 NMOS | the sinks and their reference, 2u/10u fingers on nr, one diffusion a row: rows P (a3 b3 b4 a4 a4 b4 b3 a3) and Q (the same with 3 and 4 swapped) hold two fingers of each sink device; the reference row (a3 b3 rb ra ra rb b4 a4) holds one of each about mn0a-mn0b, so each sink device has its seven; a dummy finger on vss ends each row |
 | 1 NMOS | mn0c, the folding cascodes M5-M6, M12, the switches xswm, sw13n, pd13, M13, msb1-msb2 |
 | 1 PMOS | the bias units: mp0, six units of the tail and mpd (12u/8u) in one diffusion, dummy units at both ends; mpc |
-| 1 PMOS | m11r, m8r, the mirror cascodes M7-M8, M11, the switches sw13p, sw14, pu14 |
+| 2 PMOS | the supply-edge filter's capacitors mcfa, mcfb (100u/10u each, ten fingers, gate on ibf) |
+| 1 PMOS | the filter's triode resistors mrf1-mrf2 and mrf3-mrf4 at the row ends, m11r, m8r, the mirror cascodes M7-M8, M11, the switches sw13p, sw14, pu14 and the filter's bypass mrfs |
 | 4 PMOS | the matched mirror array: M9, M10 and M14r in its middle among M14's 70 units (1u/2u islands), dummies at the row ends |
 | 2 PMOS (own n-well on cs) | the pair M1-M2 in two-finger units, A B A B A over B A B A B, a dummy finger at each end |
 
