@@ -44,14 +44,14 @@ verilator-check: build/verilator/cal_logic_vl.so
 	done
 	@echo "verilator-check: the Verilator image gives the known answers"
 
-# THE VERILOG-A MODEL, compiled by OpenVAF for ngspice (osdi); written to a temporary name first
+# THE VERILOG-A MODEL, compiled by OpenVAF for ngspice (osdi). The model and logic benches both ask
+# for it: each make writes a name of its own (OpenVAF's object files follow it) and moves it in place.
 OPENVAF   ?= openvaf
 model: build/model/mitrimbuffer.osdi
 
 build/model/mitrimbuffer.osdi: model/mitrimbuffer.va
 	mkdir -p $(@D)
-	$(OPENVAF) $< -o $(@D)/mitrimbuffer.tmp.osdi
-	mv $(@D)/mitrimbuffer.tmp.osdi $@
+	$(OPENVAF) $< -o $(@D)/mitrimbuffer.$$$$.osdi && mv $(@D)/mitrimbuffer.$$$$.osdi $@
 
 build/tests/sar_cal_tb.vvp: tests/sar_cal_tb.sv rtl/sar_cal.sv
 	mkdir -p $(@D)

@@ -292,7 +292,7 @@ outside the project.
      - A VIN-good term in por from its VIN follower (threshold near 1.1 V, with hysteresis); a lost
        VIN re-asserts reset and so recalibrates. The port contract states VIN's sequencing.
      - own row vin_late (bench vinlate, tt, in CI); make vin-late at slow and fast (sweeps/)
-     - Fixed: por's VIN-good term (good at 1.03 / 1.07 / 0.99 V, lost at 0.94 / 0.99 / 0.89 V, tt / slow / fast, bias and por alone). vin_late in CI of c3644b4: not read (that CI failed before signoff printed its rows; vinlate at tt by signoff sim of b151e28: 0.0372 mV, DONE raised, por released 111 us after VIN starts); make vin-late (sweeps/vin-late.txt, recorded at e85216f, before the last OTA change): slow 0.0169 mV, fast 0.0522 mV, DONE raised, por released 161 / 74 us after VIN starts.
+     - Fixed: por's VIN-good term (good at 1.03 / 1.07 / 0.99 V, lost at 0.94 / 0.99 / 0.89 V, tt / slow / fast, bias and por alone). vin_late met in the CI of b1c3920: 0.0372 mV at tt, DONE raised, por released 111 us after VIN starts, 0 edge faults; make vin-late (sweeps/vin-late.txt, recorded at e85216f, before the last OTA change): slow 0.0169 mV, fast 0.0522 mV, DONE raised, por released 161 / 74 us after VIN starts.
    * - V2
      - A supply rise inside the rated range fires por: VDDA 3.3 V to 2.5 V and back after 200 us with
        2 us or 10 us edges, the output parks and VOUT falls 145 mV at tt.
@@ -300,14 +300,14 @@ outside the project.
      - The path, found with a run, was not xcts: the VIN follower's Miller capacitor threw its output by about a volt on the edge and the VCORE check's tap crossed VCORE; its capacitor now goes to VDDA. The remaining 4.0-4.6 mV came from the bias current's dip on the edge, which the mirror multiplies by 70 into M14: the mirror gates now take their bias through an RC to VDDA (four long PMOS in triode, 9 pF of PMOS gate, bypassed while parked), drawn in the OTA.
      - own rows supply_step_por and supply_step (bench supplystep, every corner, both directions,
        1 us and 10 us edges)
-     - Met by signoff sim at each corner (OTA extracted, commit 5218267): 1.31 / 1.47 / 1.23 mV at tt / slow / fast, por fired 0 times (4.27 / 4.62 / 4.02 mV before the filter). Not yet through a passing CI: the CI of c3644b4 failed on the step bench (V7).
+     - Met in the CI of b1c3920 (OTA extracted): 1.31 / 1.47 / 1.23 mV at tt / slow / fast, por fired 0 times (4.27 / 4.62 / 4.02 mV before the filter).
    * - V3
      - cmp_referred at slow is the bench's state: the servo sits at its limit (inn - inp = +119 mV),
        n2 at 2 mV, M6 off, a state the calibration never visits; seed 2 found no operating point.
      - medium
      - The gain to n2 from a true DC point held by continuation (a 30 us power-up with two bench conductances that keep the stage off its rail, a DC sweep that removes them while a bench servo holds n2 at vref_cal, then op and .ac); the comparator's own offset in a deck of its own with its clock driver and shifters at vref_cal's common mode (1.34-1.53 V, not the 0.9 V of the plan); benches/cmpoff.py refers one through the other.
      - cmp_referred (cmpoff, every corner, seeds 1-2)
-     - Met by signoff sim at each corner with seeds 1-2 (commit e69bb58): 0.0034 / 0.0013 uV at tt, 0.0032 / 0.0012 at slow, 0.0044 / 0.0016 at fast, gain to n2 131.9-135.6 dB; about 4 CPU-minutes for the row's runs against 52 before. Not yet through a passing CI.
+     - Met in the CI of b1c3920 at every corner with seeds 1-2: 0.0011-0.0037 uV at tt, 0.0011-0.0035 at slow, 0.0015-0.0076 at fast; 4.8 CPU-minutes for the row's six runs against 52 before.
    * - V4
      - CI does not fit a 2-core machine: 357 CPU-minutes of simulation (CI of 72691c2), about 180
        minutes on 2 cores against CI's 120.
@@ -317,7 +317,7 @@ outside the project.
        their operating point from a 300 us power-up at 1 nF; trim and tempco at 5 us a code; the
        comparator's benches cut; each planted fault aimed at its shortest check.
      - the README's table of CPU-minutes per bench (scripts/ci_minutes.py in .ci/run)
-     - Not met. The CI of c3644b4 (failed, V7) spent, by its run folders (scripts/ci_minutes.py): start-up 104.2 CPU-minutes (15 runs, longest 10.6), calibration 91.6 (13, longest 11.1), trim 78.7, step 52.5 (three runs of up to 26 minutes, V7), tempco 20.7, loop 18.6, the rest under 10 each; with eight runs on eight cores a whole-buffer run at slow took 10.4-11.1 minutes. Attempts and figures in signoff/pending (ci_time) and the design notes.
+     - Not met. The CI of b1c3920 took 4594 s on 8 cores; by its run folders (scripts/ci_minutes.py, which now counts command benches too) 517.7 minutes of simulation, faults included, with the logic bench stopped at once (30.2 minutes in the CI of cec252f): start-up 109.9 (15 runs, longest 11.0), calibration 86.7 (13, longest 10.9), trim 70.5, tempco 37.9, iqrun 34.2, loop 22.3, mismatch 20.7, step 10.1 (52.5 before, V7), the rest under 16 each. Attempts and figures in signoff/pending (ci_time) and the design notes.
    * - V5
      - The vos_cal run voided by "time reversal" (fast, 1 ms ramp, seed 2) is the tool's: the kept
        deck reran with five reversals and 0.1125 mV.
@@ -326,7 +326,7 @@ outside the project.
        shim keeps no time; the logic counts the clock edges it took and the outputs that did not
        reach the circuit, and the bench compares them with CLK's own count.
      - vos_cal and own row cal_edges (every run of vos_cal); make verilator-check
-     - Fixed: vos_cal at fast, 1 ms ramp, seed 2 read 0.120 mV in the run folders of the CI of c3644b4 (which failed, V7), with 0 edge faults; every run of the three whole-buffer benches now runs the logic in Verilator and prints its edge counts (cal_edges and startup_edges: 0 in every run of that CI; vinlate had not run when it was read). The Icarus deck stays as tests/cases/cal_reversal.
+     - Fixed: vos_cal met in every run of the CI of b1c3920 (0.004-0.120 mV; fast, 1 ms ramp, seed 2 at 0.120 mV), with 0 edge faults in every run of the three whole-buffer benches (cal_edges, startup_edges, vin_late_edges). The Icarus deck stays as tests/cases/cal_reversal.
    * - V6
      - Smaller: no bench covers the loop without the ADC load (61.8 / 62.6 deg at slow); the comment
        on cmp in rtl/sar_cal.sv had the sense backwards; the vref_cal replica's load copy scales with
@@ -337,7 +337,7 @@ outside the project.
        comment corrected; the loop bench prints the least phase below crossover (phmin_deg); the
        replica and the doublet are left for the next compensation work.
      - pm_noload; loop bench
-     - pm_noload read in the run folders of the CI of c3644b4 (which failed, V7): 61.8 / 62.0 deg (tt), 61.8 / 62.6 (slow), 61.7 / 62.0 (fast) at 1 / 10 nF; least phase below crossover at 10 nF -161.4 / -157.7 / -163.2 deg (tt / slow / fast), printed by the loop bench; the comment on cmp corrected (80bfa2d). The replica's load copy and the doublet: open for the next compensation work.
+     - pm_noload met in the CI of b1c3920: 61.8 / 62.0 deg (tt), 61.8 / 62.6 (slow), 61.7 / 62.0 (fast) at 1 / 10 nF; least phase below crossover at 10 nF -161.4 / -157.7 / -163.2 deg (tt / slow / fast), printed by the loop bench; the comment on cmp corrected (80bfa2d). The replica's load copy and the doublet: open for the next compensation work.
    * - V7
      - Found by the CI of c3644b4 (this round's own, not the review's): the step bench's 0.8 V
        sustained-slew step takes VIN to 0.4 V, below por's new VIN-good threshold (lost at 0.89-0.99 V),
@@ -352,9 +352,9 @@ outside the project.
        1.3 V and back (t_settle, and the falling slew on the 0.2 V fall); model_step takes the same
        steps.
      - t_settle, slew (stretch): step bench; model_settle: model bench
-     - Fixed by signoff sim (OTA extracted): t_settle 98.2 / 169.8 / 66.6 us, sustained slew 6.0 /
-       4.4 / 8.2 mV/us (tt / slow / fast), model_settle 8.6 % at tt; the slow run 5.2 minutes against
-       30 or more.
+     - Fixed; in the CI of b1c3920 (OTA extracted): t_settle 98.2 / 169.8 / 66.6 us, sustained slew
+       6.0 / 4.4 / 8.2 mV/us (tt / slow / fast), model_settle 8.60 % at tt; the three step runs took
+       10.1 CPU-minutes against 52.5.
    * - V8
      - Found by the CI of c3644b4: trim_step_seeds missed at slow, seed 1 (0.298 mV, codes 0-8) and
        trim_tempco at slow, seed 5 (1.315 mV). The signal-path benches held the OTA unparked from
@@ -366,8 +366,8 @@ outside the project.
        from 0 V with the supply, they stopped trim at tt, seeds 8 and 9, at 16.4 us in the CI of
        cec252f (timestep too small at vin).
      - trim_step_seeds, trim_tempco, vos_raw, iq_seeds, m13_floor
-     - Fixed by signoff sim: trim seed 1 at slow 0.199 mV, tempco seed 5 at slow 0.159 mV; all 33
-       trim runs ended, largest step 0.206 mV.
+     - Fixed; in the CI of b1c3920 all 33 trim runs ended, largest step 0.206 mV (slow, seed 5), and
+       trim_tempco read 0.023-0.089 mV.
    * - V9
      - Found by the CI of cec252f: the planted fault m14_sized_for_15ua was not caught. gain at fast
        gave no value after 14.4 minutes: the faulty follower held VOUT at the end of the power-up,
@@ -378,7 +378,17 @@ outside the project.
        devices.py takes the failing values printed after that line and still fails a run with
        errors and no such line.
      - faults (m14_sized_for_15ua on gain); tests/test_devices.py
-     - Fixed; see the next CI.
+     - Fixed; caught in the CI of b1c3920 (gain -999 dB after the guard's line at slow and fast, 33.8 dB at tt).
+   * - V10
+     - Found by the CI of b1c3920: logic_bench and logic_reset_x gave no value. The logic and model
+       benches, running at the same time, both asked make for build/model/mitrimbuffer.osdi, and
+       the two OpenVAF runs wrote the same temporary object files; one link failed.
+     - medium
+     - .ci/run builds the model before sign-off (make model), and each compile writes a name of its
+       own (the make's process number), moved in place when done.
+     - logic_bench, logic_reset_x, model_settle
+     - Fixed; two makes of the model at once both finished (by hand, in a scratch folder). Not yet
+       through CI.
 
 Recorded runs
 -------------

@@ -36,15 +36,19 @@ stops its comparator clock. Devices: sg13_hv MOS, cap_cmim and rppd; logic: stoc
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit @CI@ (`.ci/run`, 2026-12-26, @SECS@ s
+Every figure below is from the CI run on a clean clone of commit b1c3920 (`.ci/run`, 2026-12-26, 4594 s
 on 8 cores: `signoff run signoff/mitrimbuffer.toml`, then `signoff run signoff/ota.toml`), unless the
 source column says otherwise. Corners: tt 3.3 V 27 C; slow ss 2.5 V -20 C (res, cap wcs); fast ff
 3.6 V 85 C (res, cap bcs). "extracted OTA" means the OTA core simulated from its drawn layout's
 extraction (build/layout/ota.gds, capacitance of the wiring included) with every other block from
 its schematic; signoff prints such a row as "met on the schematic", since the other blocks have no
-layout. Where a row runs seeds or ramps, the cell gives the range over them. Verdicts: mitrimbuffer
-SIGNOFF OPEN (all that fails is in signoff/pending; the four planted faults caught), ota SIGNOFF
-PASS. The datasheet (doc/datasheet.md) gives the same figures as min, typ and max.
+layout. Where a row runs seeds or ramps, the cell gives the range over them. Verdicts: ota SIGNOFF
+PASS; mitrimbuffer SIGNOFF FAIL, on the logic bench alone: its two rows gave no value, because the
+logic and model benches compiled the model at the same time and one compile failed (design notes).
+The model is now built once before sign-off, and each compile writes a name of its own; that
+change has not been through CI yet, so the logic rows below are from the CI of cec252f, the run
+before, where they were met. Every other failing row is in signoff/pending, and the four planted
+faults were caught. The datasheet (doc/datasheet.md) gives the same figures as min, typ and max.
 
 | row | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
@@ -60,14 +64,18 @@ PASS. The datasheet (doc/datasheet.md) gives the same figures as min, typ and ma
 | noise | noise.vn_uvrms, 1 Hz-1 kHz, 10 nF, .noise | <= 10 uVrms | 6.72 | 6.20 | 7.40 | extracted OTA |
 | psrr (stretch) | psrr.psrr50_db | >= 60 dB | 91.6 | 93.9 | 86.2 | extracted OTA |
 | slew (stretch) | step.slew_vus, the slower edge: rising, sustained, on the power-up charge (falling 0.2 V step: 10.5 / 8.7 / 11.9 mV/us; rising 0.2 V step with the boost: 15.6 / 12.7 / 19.5) | >= 10 mV/us | 6.0 | 4.4 | 8.2 | extracted OTA, missed |
-@TRIM@
+| trim_step, trim_step_seeds | trim.step_max_mv, nominal and 10 seeds | <= 0.25 mV | 0.165-0.196 | 0.163-0.206 | 0.170-0.194 | extracted OTA |
+| trim_range (stretch), vos_raw | trim.range_mv, nominal and 10 seeds; mismatch.vos_mv, sigma of 30 seeds | goal trim_cover >= 4 | 9.68-10.73; sigma 0.617 mV | 9.49-10.74 | 9.99-10.87 | extracted OTA; trim_cover 16.5 |
+| trim_tempco | tempco.vos_max_mv, 27 C code held at -20 C and 85 C, 5 seeds | <= 0.5 mV | 0.046-0.073 | 0.023-0.089 | 0.040-0.073 | extracted OTA |
+| iq_seeds | iqrun.iq_ua, 10 seeds (and slow's 10 for m13_floor) | <= 60 uA (tt) | 48.3-57.8 | 36.9-45.7 | | extracted OTA |
+| m13_floor | iqrun.i_m13_ua, 10 seeds | >= 2 uA (slow) | 13.4-21.2 | 5.38-12.7 | | extracted OTA |
 | bias_start | biasup.t_bias_us, 1 us / 1 ms ramps | <= 100 us | 1.77 / 0 | 1.86 / 0 | 1.72 / 0 | schematic (no OTA in it) |
 | por_vcore | porvcore.vcore_release_v | 0.95-1.07 V | 1.019 | 1.021 | 1.017 | schematic (no OTA in it) |
 | vin_late, vin_late_done | vinlate.vos_abs_mv / done, 1 nF, VIN rising from 300 us after VDDA, nominal | <= 0.5 mV / 1 (tt) | 0.0372 / 1 | 0.0169 / 1 | 0.0522 / 1 | extracted OTA; slow and fast: make vin-late at e85216f (sweeps/vin-late.txt) |
 | supply_step_por, supply_step | supplystep.por_fires / dev_mv, 10 nF, VDDA 2.5 <-> 3.6 V, 1 us and 10 us edges | 0 / <= 2 mV | 0 / 1.31 | 0 / 1.47 | 0 / 1.23 | extracted OTA |
 | cmp_referred | cmpoff.vos_in_uv, seeds 1-2 | <= 50 uV | 0.0011-0.0037 | 0.0011-0.0035 | 0.0015-0.0076 | extracted OTA |
 | model_settle | model.settle_err_pct, the 0.2 V steps at 10 nF (rising 106.60 against 98.16 us, falling 65.32 against 61.84 us) | <= 15 % (tt) | 8.60 | | | model against the extracted OTA |
-| logic_bench, logic_reset_x | logic.failures (seven raw offsets around the model, and the reset test) / logic.reset_unknowns | 0 / 0 (tt) | 0 / 0 | | | model with the RTL in Icarus; RTL |
+| logic_bench, logic_reset_x | logic.failures (seven raw offsets around the model, and the reset test) / logic.reset_unknowns | 0 / 0 (tt) | 0 / 0 | | | model with the RTL in Icarus; RTL; CI of cec252f |
 | flow_violations, flow_setup, flow_hold | flow.violations / setup_slack_ns / hold_slack_ns, worst of slow and fast, 5 % derate | 0 / >= 0 / >= 0 | 0 / 798.6 / 0.100 | | | the logic routed by the stock OpenROAD flow |
 
 Not met, or not built yet, each with its reason in signoff/pending: the slew stretch row (4.4-8.2
@@ -76,18 +84,46 @@ power-down mode of the later work; the clock pin in the whole-buffer runs on tra
 the clock in the logic's event domain (the pin is in the IP's netlist and the bench around the model
 drives it); CI's time (below). Crossed corners (slow-cold, fast-hot at 2.5 V, passives against
 transistors) are in sweeps/crossings.txt, from the schematic OTA with its estimated wire loads
-(commit e2cc82e). The OTA core: DRC zero violations, LVS matched, @AREA@ um^2 (layout/README.md,
+(commit e2cc82e). The OTA core: DRC zero violations, LVS matched, 25,908 um^2 (layout/README.md,
 doc/ota_layout.png).
 
 ### CI's time
 
-CI of @CI@ took @SECS@ s on 8 cores (the shell's children: @CPU@ CPU-minutes in all, builds and
-layout included). Its simulation, by run folder (scripts/ci_minutes.py: each run's wall time, which
-is its CPU time while every worker has a core; the planted faults' runs included), is @SUM@
-CPU-minutes against the 200 aimed at, and its longest run took @LONG@ minutes against 10
-(signoff/pending, ci_time).
+CI of b1c3920 took 4594 s on 8 cores, and its processes used 516 CPU-minutes in all (the shell's
+children, builds and layout included). By run folder (scripts/ci_minutes.py: each run's wall time,
+which is its CPU time only while every worker has a core of its own), its simulation took 517.7
+minutes, the planted faults' runs included, against the 200 aimed at. The logic bench stopped at
+once in this run; in the CI of cec252f it took 30.2 minutes. The longest run here took 11.0 minutes
+against 10, and the logic bench's 30.2 is longer still (signoff/pending, ci_time).
 
-@MINUTES@
+| runs of | runs | CPU-minutes | longest run, minutes |
+|---|---|---|---|
+| mitrimbuffer/spec/startup | 15 | 109.9 | 11.0 (slow_tramp_100u_sample_1) |
+| mitrimbuffer/spec/cal | 13 | 86.7 | 10.9 (slow_tramp_1m_sample_2) |
+| mitrimbuffer/spec/trim | 33 | 70.5 | 2.9 (slow_sample_1) |
+| mitrimbuffer/spec/tempco | 15 | 37.9 | 2.7 (tt_sample_3) |
+| mitrimbuffer/spec/iqrun | 20 | 34.2 | 2.8 (slow_sample_9) |
+| mitrimbuffer/spec/loop | 6 | 22.3 | 5.7 (slow_cload_10n) |
+| mitrimbuffer/spec/mismatch | 30 | 20.7 | 0.8 (tt_sample_29) |
+| ota/spec/otaloop | 6 | 15.9 | 2.7 (fast_cload_10n) |
+| mitrimbuffer/spec/supplystep | 3 | 14.7 | 7.4 (slow) |
+| mitrimbuffer/faults/m14_sized_for_15ua/run/spec/gain | 3 | 13.2 | 6.2 (fast) |
+| mitrimbuffer/spec/psrr | 3 | 11.3 | 6.0 (slow) |
+| mitrimbuffer/spec/model | 1 | 10.7 | 10.7 (tt) |
+| mitrimbuffer/spec/biasup | 6 | 10.5 | 2.5 (slow_tramp_1m) |
+| mitrimbuffer/spec/gain | 3 | 10.4 | 5.3 (slow) |
+| mitrimbuffer/spec/noise | 3 | 10.3 | 5.4 (slow) |
+| mitrimbuffer/spec/step | 3 | 10.1 | 5.2 (slow) |
+| mitrimbuffer/spec/vinlate | 1 | 7.5 | 7.5 (tt) |
+| mitrimbuffer/faults/trimdac_bit5_half_weight/run/spec/trim | 3 | 6.0 | 2.4 (slow) |
+| mitrimbuffer/faults/comparator_inputs_swapped/run/spec/startup | 1 | 4.8 | 4.8 (tt) |
+| mitrimbuffer/spec/cmpoff | 6 | 4.4 | 0.9 (slow_sample_2) |
+| mitrimbuffer/spec/flow | 1 | 3.0 | 3.0 (tt) |
+| mitrimbuffer/spec/porvcore | 3 | 2.6 | 0.9 (tt) |
+| ota/faults | 1 | 0.1 | 0.1 (ota_layout_pair_rows_alike) |
+| mitrimbuffer/spec/logic | 1 | 0.0 | 0.0 (tt) |
+| mitrimbuffer/faults | 1 | 0.0 | 0.0 (reset_needs_clock) |
+| all | 181 | 517.7 | 11.0 (mitrimbuffer/spec/startup/slow_tramp_100u_sample_1) |
 
 ## Port contract
 
@@ -95,7 +131,7 @@ CPU-minutes against the 200 aimed at, and its longest run took @LONG@ minutes ag
 |---|---|---|
 | vdda, vss | supply | 2.5 V to 3.6 V |
 | vcore | supply | 1.08 V to 1.32 V, the logic's rail |
-| vin | input | the 1.2 V reference, 10 kOhm source; 2 pF inside |
+| vin | input | the 1.2 V reference, 10 kOhm source; 2 pF inside; followed from 1.1 V to 1.3 V (row t_settle) |
 | vout | output | to the off-chip 1 nF to 10 nF (with its series resistance) and the ADC |
 | clk | input | 1 MHz on VCORE, into a stock input cell (sg13g2_buf_1). **It must run whenever DONE is low.** It may stop once DONE is high |
 | done | output | high once the offset is trimmed and VOUT has had its counted time to settle |
@@ -111,8 +147,8 @@ its VIN-good threshold (0.99 V to 1.07 V over the corners), then runs its 50 us 
 below 0.89 V to 0.99 V re-asserts reset, and the calibration runs again when VIN returns. VIN must
 have reached its final value by the end of the timer, as a bandgap rising in 50 us does (row
 vin_late: VIN arriving 300 us after VDDA). Steps of VDDA inside 2.5 V to 3.6 V with edges of 1 us or
-slower are not a power-up: por holds (row supply_step_por), and VOUT moves up to 4.6 mV for about
-15 us on a 1 us edge (row supply_step, 2 mV, pending).
+slower are not a power-up: por holds (row supply_step_por), and VOUT moves 1.5 mV at most (row
+supply_step).
 
 ## Use
 
@@ -142,8 +178,7 @@ means that everything that failed is on the list in signoff/pending.
                      # their run folders (typical corner), each plot naming its run
     make signoff     # signoff run signoff/mitrimbuffer.toml: every row at every corner
     .ci/run          # what CI runs: build, tests, the layout, sign-off of each configuration, the
-                     # pending list (64 minutes on 8 cores for commit 72691c2; 25 are aimed at,
-                     # see the review table, T7)
+                     # pending list, and the minutes of each bench (see "CI's time" above)
 
 Longer recorded runs, not in CI, whose results are kept in sweeps/*.txt and quoted in the review
 table: `make vcore-late`, `make vcore-dip`, `make vcore-window`, `make clock-gated`, `make

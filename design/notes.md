@@ -647,3 +647,12 @@ voided the run on ngspice's errors. Fix: op_guard.inc passes only on a check tha
 prints a line when it fails; devices.py takes the values printed after that line, the bench's
 failing values, and still fails a run with errors and no such line (tests/test_devices.py).
 
+**The logic bench gave no value in the CI of b1c3920: two benches compiled the model at once.**
+Symptom: logic_bench and logic_reset_x errored: "ld: cannot find build/model/mitrimbuffer.tmp.o1"
+and "failed to compile model/mitrimbuffer.va" in the logic bench's make, while the model bench,
+started at the same time, built the same file. Cause: both benches ask make for
+build/model/mitrimbuffer.osdi, the recipe wrote a fixed temporary name, and OpenVAF names its
+object files after the output, so the two compiles overwrote and removed each other's objects.
+Fix: .ci/run runs make model before sign-off, and the recipe writes mitrimbuffer.PID.osdi and moves
+it in place. Two makes of the model started together in a scratch folder both finished.
+

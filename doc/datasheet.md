@@ -43,7 +43,7 @@ logic is stock sg13g2 cells. The OTA core is drawn (layout/ota.py); the other bl
 | vdda | supply | 2.5 V to 3.6 V, the analog rail |
 | vss | supply | ground |
 | vcore | supply | 1.08 V to 1.32 V, the logic's rail |
-| vin | input | the 1.2 V reference, from 10 kOhm; 2 pF on chip; may arrive after the rails (por waits for it) |
+| vin | input | the 1.2 V reference, from 10 kOhm; 2 pF on chip; followed from 1.1 V to 1.3 V; may arrive after the rails (por waits for it) |
 | vout | output | to the off-chip 1 nF to 10 nF (0.05 Ohm series resistance) and the ADC (20 uA) |
 | clk | input | 1 MHz on VCORE, into a stock input cell (sg13g2_buf_1); it must run whenever DONE is low and may stop once DONE is high |
 | done | output | high once the offset is trimmed and VOUT has had its counted time to settle |
@@ -57,7 +57,7 @@ logic is stock sg13g2 cells. The OTA core is drawn (layout/ota.py); the other bl
 | temperature | -20 | 27 | 85 | C |
 | load capacitance (0.05 Ohm series) | 1 | | 10 | nF |
 | load current (ADC) | | 20 | | uA |
-| VIN, source impedance 10 kOhm | | 1.2 | | V |
+| VIN, source impedance 10 kOhm | 1.1 | 1.2 | 1.3 | V |
 | CLK | | 1 | | MHz |
 
 The sign-off corners are tt (typical MOS, 3.3 V, 27 C, VCORE 1.2 V), slow (ss, 2.5 V, -20 C,
@@ -86,54 +86,61 @@ re-asserts reset, and the calibration runs again when VIN returns. Steps of VDDA
 3.6 V, with edges of 1 us or slower, are not a power-up: por holds and the output stays within 2 mV
 (rows supply_step_por and supply_step below).
 
-From the supply reaching 2.5 V to DONE with VOUT within 1 mV of VIN took 0.74 ms to 0.86 ms over
+From the supply reaching 2.5 V to DONE with VOUT within 1 mV of VIN took 0.73 ms to 0.85 ms over
 the corners (table below; limit 1.2 ms). When any of the supervised conditions is lost, por parks
 the output and clears DONE at once, without a clock, and the calibration runs again when it returns.
 
 ## Performance
 
-Every figure below is from the CI run on a clean clone of commit 72691c2 (`.ci/run`, 2026-12-25:
+Every figure below is from the CI run on a clean clone of commit b1c3920 (`.ci/run`, 2026-12-26:
 `signoff run signoff/mitrimbuffer.toml`, then `signoff run signoff/ota.toml`), over the three
 corners and, where a row runs them, the fixed mismatch seeds and supply ramps; typ is the tt run
 with nominal devices. Source says what was simulated: "extracted" means the OTA core from its
 drawn layout's extraction with the other blocks from their schematics (signoff prints such a row
 as met on the schematic, since the other blocks have no layout); "schematic" means every block
 from its schematic; "model" means the Verilog-A model. Noise is from .noise on the small-signal
-operating point; the buffer has no clocked part once DONE is high.
+operating point; the buffer has no clocked part once DONE is high. In that run the logic bench gave
+no value (two benches compiled the model at the same time, which is since mended and not yet
+through CI), so its rows are from the CI of cec252f, the run before.
 
 | row | figure | limit | min | typ | max | source |
 |---|---|---|---|---|---|---|
-| buffer_tt, buffer | \|VOUT - VIN\| after start-up and calibration, 10 nF (nominal, seeds 1-2, 100 us and 1 ms ramps) | <= 1 mV | 0.017 | 0.037 | 0.134 | extracted |
-| t_ready | supply at 2.5 V to DONE with VOUT within 1 mV, 10 nF | <= 1.2 ms | 0.737 | 0.800 | 0.860 | extracted |
-| vos_cal | \|offset\| after calibration, 1 nF, seeds 1-2, 100 us and 1 ms ramps | <= 0.5 mV | 0.019 | 0.037 | 0.134 | extracted; 11 of 12 runs (one voided by the simulator, see below) |
-| iq | supply current after calibration, clock stopped, ADC load in place, 3.3 V, 27 C | <= 60 uA | | 51.3 | | extracted (seeds at tt 50.0-54.6; slow 38.3-42.7, fast 66.1-70.8, not judged) |
-| iq_seeds | VDDA current in run mode, 10 seeds at tt | <= 60 uA | 47.3 | | 58.5 | extracted |
-| pm | phase margin as a follower, 1 nF / 10 nF, ADC load | >= 50 deg | 62.8 / 65.8 | 63.7 / 68.7 | 64.5 / 73.3 | extracted |
-| ota_pm | the same, the drawn OTA alone (signoff/ota.toml) | >= 50 deg | 62.7 / 66.6 | 63.5 / 68.6 | 64.0 / 70.3 | extracted |
+| buffer_tt, buffer | \|VOUT - VIN\| after start-up and calibration, 10 nF (nominal, seeds 1-2, 100 us and 1 ms ramps) | <= 1 mV | 0.004 | 0.037 | 0.120 | extracted |
+| t_ready | supply at 2.5 V to DONE with VOUT within 1 mV, 10 nF | <= 1.2 ms | 0.731 | 0.773 | 0.853 | extracted |
+| vos_cal | \|offset\| after calibration, 1 nF, seeds 1-2, 100 us and 1 ms ramps | <= 0.5 mV | 0.004 | 0.037 | 0.120 | extracted |
+| iq | supply current after calibration, clock stopped, ADC load in place, 3.3 V, 27 C | <= 60 uA | | 51.3 | | extracted (seeds at tt 50.1-53.2; slow 38.5-41.4, fast 66.1-69.3, not judged) |
+| iq_seeds | VDDA current in run mode, 10 seeds at tt | <= 60 uA | 48.3 | | 57.8 | extracted |
+| pm | phase margin as a follower, 1 nF / 10 nF, ADC load | >= 50 deg | 62.9 / 65.8 | 63.7 / 68.7 | 64.5 / 73.3 | extracted |
+| pm_noload | the same without the ADC load | >= 50 deg | 61.7 / 62.0 | 61.8 / 62.0 | 61.8 / 62.6 | extracted |
+| ota_pm | the same, the drawn OTA alone (signoff/ota.toml) | >= 50 deg | 62.7 / 66.6 | 63.6 / 68.7 | 64.1 / 70.3 | extracted |
 | | crossover frequency, 1 nF / 10 nF | | 258 / 29.9 | 285 / 33.6 | 309 / 37.1 | extracted (kHz) |
 | gain | open-loop DC gain, 60 kOhm load | >= 95 dB | 120.1 | 132.4 | | extracted |
-| t_settle | 0.2 V step to 1 mV, both directions, 10 nF | <= 800 us | 64.7 | 93.0 | 150.7 | extracted |
+| t_settle | 0.2 V step to 1 mV, VIN 1.1 V to 1.3 V and back, 10 nF | <= 800 us | 66.6 | 98.2 | 169.8 | extracted (the rising step; falling 56.6-63.0 us) |
 | noise | output noise 1 Hz-1 kHz, 10 nF | <= 10 uVrms | 6.20 | 6.72 | 7.40 | extracted, .noise |
-| psrr (stretch) | supply rejection at 50 Hz, 10 nF | >= 60 dB | 86.2 | 91.6 | 93.8 | extracted |
-| slew (stretch) | slew rate at 10 nF, the slower edge, sustained | >= 10 mV/us | 4.1 | 5.6 | 7.8 | extracted; missed |
-| trim_step, trim_step_seeds | largest step between adjacent codes, nominal and 10 seeds | <= 0.25 mV | 0.156 | 0.165 | 0.210 | extracted |
-| trim_range (stretch) | smaller half-range of the trim, nominal and 10 seeds | | 9.48 | 10.17 | 10.84 | extracted (mV) |
-| vos_raw (stretch) | offset before trim, sigma of 30 seeds at tt | | | 0.514 | | extracted (mV); trim_cover 19.8 (goal >= 4) |
-| trim_tempco | \|offset\| at -20 C and 85 C with the 27 C code held, 5 seeds | <= 0.5 mV | 0.011 | | 0.074 | extracted |
-| m13_floor | M13's current with the ADC load, 10 seeds at slow | >= 2 uA | 4.26 | | 13.5 | extracted |
-| cmp_referred | comparator offset referred to the input, seeds 1-2 | <= 50 uV | 0.002 | | 222.8 | extracted; not met at slow (see below) |
-| bias_start | supply at 2.5 V to bias within 10 %, 1 us and 1 ms ramps | <= 100 us | 0 | 1.83 | 1.93 | schematic |
+| psrr (stretch) | supply rejection at 50 Hz, 10 nF | >= 60 dB | 86.2 | 91.6 | 93.9 | extracted |
+| slew (stretch) | slew rate at 10 nF, the slower edge: rising, sustained, on the power-up charge from 0 V | >= 10 mV/us | 4.4 | 6.0 | 8.2 | extracted; missed (falling 0.2 V step 8.7-11.9 mV/us) |
+| trim_step, trim_step_seeds | largest step between adjacent codes, nominal and 10 seeds | <= 0.25 mV | 0.163 | 0.165 | 0.206 | extracted |
+| trim_range (stretch) | smaller half-range of the trim, nominal and 10 seeds | | 9.49 | 10.17 | 10.87 | extracted (mV) |
+| vos_raw (stretch) | offset before trim, sigma of 30 seeds at tt | | | 0.617 | | extracted (mV); trim_cover 16.5 (goal >= 4) |
+| trim_tempco | \|offset\| at -20 C and 85 C with the 27 C code held, 5 seeds | <= 0.5 mV | 0.023 | | 0.089 | extracted |
+| m13_floor | M13's current with the ADC load, 10 seeds at slow | >= 2 uA | 5.38 | | 12.7 | extracted |
+| cmp_referred | comparator offset referred to the input, seeds 1-2 | <= 50 uV | 0.0011 | | 0.0076 | extracted |
+| bias_start | supply at 2.5 V to bias within 10 %, 1 us and 1 ms ramps | <= 100 us | 0 | 1.77 | 1.86 | schematic |
 | por_vcore | VCORE at which por releases the logic | 0.95-1.07 V | 1.017 | 1.019 | 1.021 | schematic |
-| model_settle | \|model - transistors\| / transistors, settling of the 0.2 V steps at 10 nF, tt | <= 15 % | | 8.41 | | model against extracted (falling 68.01 against 62.73 us, rising 96.59 against 93.03 us) |
-| logic_bench | failed checks of the bench around the model and of the reset test, tt | 0 | | 0 | | model with the RTL in Icarus, seven raw offsets |
-| logic_reset_x | outputs X or Z after reset in Icarus | 0 | | 0 | | RTL |
+| vin_late | \|offset\| with VIN arriving 300 us after VDDA, DONE raised, 1 nF | <= 0.5 mV | | 0.037 | | extracted (slow 0.017 and fast 0.052: make vin-late at e85216f, sweeps/vin-late.txt) |
+| supply_step_por, supply_step | por firings / largest VOUT deviation, VDDA stepped 2.5 V <-> 3.6 V, 1 us and 10 us edges, 10 nF | 0 / <= 2 mV | 0 / 1.23 | 0 / 1.31 | 0 / 1.47 | extracted |
+| model_settle | \|model - transistors\| / transistors, settling of the 0.2 V steps at 10 nF, tt | <= 15 % | | 8.60 | | model against extracted (rising 106.60 against 98.16 us, falling 65.32 against 61.84 us) |
+| logic_bench | failed checks of the bench around the model and of the reset test, tt | 0 | | 0 | | model with the RTL in Icarus, seven raw offsets; CI of cec252f |
+| logic_reset_x | outputs X or Z after reset in Icarus | 0 | | 0 | | RTL; CI of cec252f |
+| cal_edges, startup_edges, vin_late_edges | clock edges the logic took twice or lost, and outputs that did not reach the circuit, every whole-buffer run | 0 | | 0 | | extracted, logic in Verilator |
 | flow_violations | router DRC and antenna violations of the stock OpenROAD flow | 0 | | 0 | | logic, routed |
 | flow_setup, flow_hold | worst setup / hold slack, slow and fast, 5 % derate | >= 0 ns | | 798.6 / 0.100 | | logic, routed |
 
 ## Curves
 
-Each plot was generated by scripts/datasheet_plots.py (`make datasheet-plots RUN=...`) from the
-curves that the benches wrote into their run folders; the caption under each plot names its run.
+Each plot was generated by scripts/datasheet_plots.py (`make datasheet-plots
+RUN=build/signoff/mitrimbuffer`) from the curves that the benches wrote into their run folders in
+the CI of b1c3920; the caption under each plot names its run.
 
 ![Start-up at 10 nF](plots/startup.png)
 
@@ -149,11 +156,11 @@ Input offset against trim code (bench trim, tt).
 
 ![0.2 V step](plots/step.png)
 
-The 0.2 V steps at 10 nF (bench step, tt).
+The 0.2 V steps at 10 nF, VIN 1.1 V to 1.3 V and back (bench step, tt).
 
 ![OTA layout](ota_layout.png)
 
-The OTA core as drawn (make layout-png): 109.8 um x 200.8 um, the Miller capacitor over the devices.
+The OTA core as drawn (make layout-png): 109.8 um x 236.0 um (25,908 um^2), the Miller capacitor over the devices.
 
 ## Behavioural model
 
@@ -183,25 +190,18 @@ The model is compared with the transistors on one figure, the settling time of t
 10 nF (row model_settle, limit 15 % at tt); the calibration over many raw offsets runs on it
 (`make model-cal`, sweeps/model-cal.txt). What it leaves out: noise, supply rejection, the
 comparator's own offset and its metastability, and a shift of n2 of 0.1 V to 0.2 V that follows
-trimn, which puts the model's falling-step overshoot at about 1.4 mV against the transistors' 1.03 mV.
+trimn, which put the model's falling-step overshoot at about 1.4 mV against the transistors' 1.03 mV
+on the earlier steps from 1.2 V down to 1.0 V (not measured on the present 1.1 V to 1.3 V steps).
 
 ## Not yet met
 
 Each of these is listed in signoff/pending with its reason and the attempts made.
 
-- The figures above are from the CI of 72691c2, before the changes of the review of the landed
-  design (VIN-good, the OTA's supply filter, the comparator bench, the Verilator whole-buffer
-  benches); the CI of c3644b4 did not pass (the step bench's slew step goes below VIN-good), and
-  this table is renewed from the next CI that passes.
-
-- vos_cal: at fast, 1 ms ramp, seed 2, ngspice's co-simulation with Icarus reports a time reversal
-  at a clock edge and the run is voided; the run goes on and prints 0.1125 mV. The other 11 runs
-  are met.
-- cmp_referred: at slow, seed 1 reads 222.8 uV, because the bench's servo leaves n2 off vref_cal
-  there and the gain to n2 reads 37 dB; seed 2 at slow stops in its operating point. At tt and fast
-  the row reads 0.002-0.006 uV.
-- slew (stretch): 4.1-7.8 mV/us sustained, against 10 mV/us.
+- slew (stretch): 4.4-8.2 mV/us sustained, against 10 mV/us. The slew-rate enhancer of the later
+  work is not built yet.
+- Power-down with a defined wake-up, the later work's second part, is not built yet.
 - The clock pin: the IP's netlist has it (a stock input cell), and the bench around the model
   drives it, but the whole-buffer runs on transistors take the clock in the logic's event domain,
   since the cell's analog edges made such a run eight to nine times longer.
-- CI's time is over the 25 minutes aimed at on 8 cores.
+- CI's time is over its budget of 200 CPU-minutes of simulation and 10 minutes a run (README,
+  "CI's time").
