@@ -387,8 +387,9 @@ outside the project.
      - .ci/run builds the model before sign-off (make model), and each compile writes a name of its
        own (the make's process number), moved in place when done.
      - logic_bench, logic_reset_x, model_settle
-     - Fixed; two makes of the model at once both finished (by hand, in a scratch folder). Not yet
-       through CI.
+     - Fixed: with build/model removed, `signoff sim signoff/mitrimbuffer.toml logic model -j 2` at
+       4ef4104 compiled the model in both benches at once and met logic_bench 0, logic_reset_x 0 and
+       model_settle 8.60 % (the logic bench took 33 minutes). Not yet through CI.
 
 Recorded runs
 -------------

@@ -654,5 +654,7 @@ started at the same time, built the same file. Cause: both benches ask make for
 build/model/mitrimbuffer.osdi, the recipe wrote a fixed temporary name, and OpenVAF names its
 object files after the output, so the two compiles overwrote and removed each other's objects.
 Fix: .ci/run runs make model before sign-off, and the recipe writes mitrimbuffer.PID.osdi and moves
-it in place. Two makes of the model started together in a scratch folder both finished.
+it in place. Two makes of the model started together in a scratch folder both finished, and with
+build/model removed `signoff sim signoff/mitrimbuffer.toml logic model -j 2` (4ef4104) met
+logic_bench, logic_reset_x and model_settle (8.60 %), the two benches compiling at once.
 
