@@ -2,7 +2,7 @@
 * The 1 ns pairs stand before the clock edges only where the logic's outputs can move:
 *   from 0 V until por's checks are all good (all_ok): none (the logic is held in reset, nothing it
 *   drives moves);
-*   from all_ok to the first rise of cmp_ck: before every edge (por's 50 us timer and its release of
+*   from all_ok to the first rise of cmp_ck: before every edge (por's timer and its release of
 *   the shifters, the reset release, the settling wait and the first bit's wait);
 *   then only where rtl/sar_cal.sv moves an output, every DECIDE_CLOCKS (32) clocks: the edge after
 *   each rise of cmp_ck (cmp_ck falls, the bit is decided), the two after it (after the last bit, cal

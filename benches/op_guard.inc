@@ -1,6 +1,6 @@
 * OPERATING POINT BY POWER-UP
 * The supplies and VIN's source ramp from 0 V in 20 us and the buffer runs for 300 us with its load
-* capacitor (cl, every bench that includes this) at 1 nF: por's 50 us timer runs out, the follower
+* capacitor (cl, every bench that includes this) at 1 nF: por's timer runs out, the follower
 * charges 1 nF in tens of microseconds and settles. A capacitor does not enter the operating point,
 * and at 10 nF the charge alone took 300 us at slow (4 mV/us), so the power-up ran 600 us. Steps of
 * at most 100 ns: with 1 us steps the slow loop run stalled at 124 us (trouble at vin). Every net of

@@ -2,8 +2,9 @@ porvcore: por's core-rail detector, VCORE ramped slowly after VDDA, with bias, a
 .param tup=10m tvc=300u
 
 * SUPPLIES
-* VDDA and VIN are up first. VCORE then rises to its corner value in 10 ms (0.11-0.13 V/ms, so the
-* 50 us timer adds about 6 mV), rests for 1 ms, and falls to 0.85 V in 4 ms for the re-assertion.
+* VDDA and VIN are up first. VCORE then rises to its corner value in 10 ms (0.11-0.13 V/ms, so por's
+* timer, 50 us at tt, adds about 6 mV there), rests for 1 ms, and falls to 0.85 V in 4 ms for the
+* re-assertion.
 vdd vdda 0 pwl(0 0 100u {vdd})
 vsrc vsrc 0 pwl(0 0 50u 1.2)
 rsrc vsrc vin 10k

@@ -102,7 +102,7 @@ xrv24 vr23 vss vss rppd w=0.5u l=810u
 * hysteresis: the bottom three units shorted once all is good; lost again at 0.89-0.99 V
 xvh vr21 all_ok vss vss sg13_hv_nmos w=1u l=0.5u
 xpl3 hr_b ib vdda vdda sg13_hv_pmos w=0.5u l=10u
-* TIMER: 25 nA into ct (2.6 pF), 50 us to the sense threshold
+* TIMER: 25 nA into ct (2.6 pF), 50 us at tt to the sense threshold (it follows the bias current)
 xpc vcap ib vdda vdda sg13_hv_pmos w=0.5u l=10u
 xct vcap vss cap_cmim w=42u l=42u
 * 5 k in series: the reset switch never sits at VDS = 0 on ct (solver stall)

@@ -390,6 +390,12 @@ outside the project.
      - Fixed: with build/model removed, `signoff sim signoff/mitrimbuffer.toml logic model -j 2` at
        4ef4104 compiled the model in both benches at once and met logic_bench 0, logic_reset_x 0 and
        model_settle 8.60 % (the logic bench took 33 minutes). Not yet through CI.
+   * - V11
+     - README and datasheet gave por's timer as 50 us at every corner; it follows the bias current.
+     - low
+     - Words: 50 us at tt, shorter at fast, longer at slow.
+     - none (no bench times it)
+     - Fixed in the documents.
 
 Recorded runs
 -------------

@@ -143,7 +143,8 @@ who stops CLK after DONE must therefore let it run again while DONE is low: gati
 does exactly that (`make clock-gated`).
 
 VIN may arrive after the rails. por holds the logic in reset and the output parked until VIN passes
-its VIN-good threshold (0.99 V to 1.07 V over the corners), then runs its 50 us timer; VIN falling
+its VIN-good threshold (0.99 V to 1.07 V over the corners), then runs its timer (50 us at tt, shorter
+at the fast corner and longer at the slow one, since it follows the bias current); VIN falling
 below 0.89 V to 0.99 V re-asserts reset, and the calibration runs again when VIN returns. VIN must
 have reached its final value by the end of the timer, as a bandgap rising in 50 us does (row
 vin_late: VIN arriving 300 us after VDDA). Steps of VDDA inside 2.5 V to 3.6 V with edges of 1 us or

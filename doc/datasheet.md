@@ -67,8 +67,9 @@ resistors and capacitors worst case, VCORE 1.08 V) and fast (ff, 3.6 V, 85 C, be
 ## Calibration sequence
 
 por holds the logic in reset, and the level shifters in their safe state, until VDDA, VCORE, VIN,
-the bias and the input stage's headroom are all good, and for 50 us after that. While reset, the output
-stage is parked, both OTA inputs sit on VIN and the code is 64. The sequence then runs on CLK:
+the bias and the input stage's headroom are all good, and for por's timer after that (50 us at tt,
+shorter at fast, longer at slow). While reset, the output stage is parked, both OTA inputs sit on
+VIN and the code is 64. The sequence then runs on CLK:
 
 | step | clocks | what happens |
 |---|---|---|
@@ -80,7 +81,7 @@ stage is parked, both OTA inputs sit on VIN and the code is 64. The sequence the
 | done | | DONE rises; the comparator clock has stopped, and nothing switches afterwards |
 
 VIN may arrive after the rails: por waits for VIN to pass its VIN-good threshold (0.99 V to 1.07 V
-over the corners, with hysteresis: lost below 0.89 V to 0.99 V), then runs its 50 us timer. VIN must
+over the corners, with hysteresis: lost below 0.89 V to 0.99 V), then runs its timer. VIN must
 have reached its final value by the end of that timer, as a bandgap rising in 50 us does. A lost VIN
 re-asserts reset, and the calibration runs again when VIN returns. Steps of VDDA inside 2.5 V to
 3.6 V, with edges of 1 us or slower, are not a power-up: por holds and the output stays within 2 mV
