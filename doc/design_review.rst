@@ -389,7 +389,7 @@ outside the project.
      - logic_bench, logic_reset_x, model_settle
      - Fixed: with build/model removed, `signoff sim signoff/mitrimbuffer.toml logic model -j 2` at
        4ef4104 compiled the model in both benches at once and met logic_bench 0, logic_reset_x 0 and
-       model_settle 8.60 % (the logic bench took 33 minutes). Not yet through CI.
+       model_settle 8.60 % (the logic bench took 33 minutes). The CI of 132065b passed (4506 s).
    * - V11
      - README and datasheet gave por's timer as 50 us at every corner; it follows the bias current.
      - low

@@ -45,10 +45,11 @@ its schematic; signoff prints such a row as "met on the schematic", since the ot
 layout. Where a row runs seeds or ramps, the cell gives the range over them. Verdicts: ota SIGNOFF
 PASS; mitrimbuffer SIGNOFF FAIL, on the logic bench alone: its two rows gave no value, because the
 logic and model benches compiled the model at the same time and one compile failed (design notes).
-The model is now built once before sign-off, and each compile writes a name of its own; that
-change has not been through CI yet, so the logic rows below are from the CI of cec252f, the run
-before, where they were met. Every other failing row is in signoff/pending, and the four planted
-faults were caught. The datasheet (doc/datasheet.md) gives the same figures as min, typ and max.
+The model is now built once before sign-off, and each compile writes a name of its own; the CI
+of 132065b, with that change, passed (4506 s on 8 cores), but its figures are not on record here,
+so the logic rows below stay those of the CI of cec252f, where they were met. Every other failing
+row is in signoff/pending, and the four planted faults were caught. The datasheet
+(doc/datasheet.md) gives the same figures as min, typ and max.
 
 | row | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|

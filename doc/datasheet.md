@@ -101,8 +101,8 @@ drawn layout's extraction with the other blocks from their schematics (signoff p
 as met on the schematic, since the other blocks have no layout); "schematic" means every block
 from its schematic; "model" means the Verilog-A model. Noise is from .noise on the small-signal
 operating point; the buffer has no clocked part once DONE is high. In that run the logic bench gave
-no value (two benches compiled the model at the same time, which is since mended and not yet
-through CI), so its rows are from the CI of cec252f, the run before.
+no value (two benches compiled the model at the same time, since mended: the CI of 132065b passed,
+its figures not on record here), so its rows are from the CI of cec252f, the run before.
 
 | row | figure | limit | min | typ | max | source |
 |---|---|---|---|---|---|---|
