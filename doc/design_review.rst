@@ -317,7 +317,7 @@ outside the project.
        their operating point from a 300 us power-up at 1 nF; trim and tempco at 5 us a code; the
        comparator's benches cut; each planted fault aimed at its shortest check.
      - the README's table of CPU-minutes per bench (scripts/ci_minutes.py in .ci/run)
-     - Not met. The CI of b1c3920 took 4594 s on 8 cores; by its run folders (scripts/ci_minutes.py, which now counts command benches too) 517.7 minutes of simulation, faults included, with the logic bench stopped at once (30.2 minutes in the CI of cec252f): start-up 109.9 (15 runs, longest 11.0), calibration 86.7 (13, longest 10.9), trim 70.5, tempco 37.9, iqrun 34.2, loop 22.3, mismatch 20.7, step 10.1 (52.5 before, V7), the rest under 16 each. Attempts and figures in signoff/pending (ci_time) and the design notes.
+     - Not met. The CI of 0af95e4 took 4019 s on 8 cores; by its run folders (scripts/ci_minutes.py) 472.5 minutes of simulation, faults included: start-up 108.5 (15 runs, longest 11.8), calibration 86.1 (13, longest 10.7), trim 52.4, tempco 37.4, iqrun 26.1, logic 22.5 (one command), loop 21.0, mismatch 16.0, step 10.2 (52.5 before, V7), the rest at most 10.0 each. Attempts and figures in signoff/pending (ci_time) and the design notes.
    * - V5
      - The vos_cal run voided by "time reversal" (fast, 1 ms ramp, seed 2) is the tool's: the kept
        deck reran with five reversals and 0.1125 mV.
@@ -389,7 +389,8 @@ outside the project.
      - logic_bench, logic_reset_x, model_settle
      - Fixed: with build/model removed, `signoff sim signoff/mitrimbuffer.toml logic model -j 2` at
        4ef4104 compiled the model in both benches at once and met logic_bench 0, logic_reset_x 0 and
-       model_settle 8.60 % (the logic bench took 33 minutes). The CI of 132065b passed (4506 s).
+       model_settle 8.60 % (the logic bench took 33 minutes). The CIs of 132065b (4506 s) and 0af95e4
+       (4019 s; logic_bench 0, logic_reset_x 0) passed.
    * - V11
      - README and datasheet gave por's timer as 50 us at every corner; it follows the bias current.
      - low

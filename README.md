@@ -36,20 +36,16 @@ stops its comparator clock. Devices: sg13_hv MOS, cap_cmim and rppd; logic: stoc
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit b1c3920 (`.ci/run`, 2026-12-26, 4594 s
+Every figure below is from the CI run on a clean clone of commit 0af95e4 (`.ci/run`, 2026-12-27, 4019 s
 on 8 cores: `signoff run signoff/mitrimbuffer.toml`, then `signoff run signoff/ota.toml`), unless the
 source column says otherwise. Corners: tt 3.3 V 27 C; slow ss 2.5 V -20 C (res, cap wcs); fast ff
 3.6 V 85 C (res, cap bcs). "extracted OTA" means the OTA core simulated from its drawn layout's
 extraction (build/layout/ota.gds, capacitance of the wiring included) with every other block from
 its schematic; signoff prints such a row as "met on the schematic", since the other blocks have no
-layout. Where a row runs seeds or ramps, the cell gives the range over them. Verdicts: ota SIGNOFF
-PASS; mitrimbuffer SIGNOFF FAIL, on the logic bench alone: its two rows gave no value, because the
-logic and model benches compiled the model at the same time and one compile failed (design notes).
-The model is now built once before sign-off, and each compile writes a name of its own; the CI
-of 132065b, with that change, passed (4506 s on 8 cores), but its figures are not on record here,
-so the logic rows below stay those of the CI of cec252f, where they were met. Every other failing
-row is in signoff/pending, and the four planted faults were caught. The datasheet
-(doc/datasheet.md) gives the same figures as min, typ and max.
+layout. Where a row runs seeds or ramps, the cell gives the range over them. Verdicts: SIGNOFF PASS
+for mitrimbuffer and for ota; the four planted faults of mitrimbuffer and the OTA layout's one were
+caught. What is not met or not built yet is in signoff/pending. The datasheet (doc/datasheet.md)
+gives the same figures as min, typ and max.
 
 | row | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
@@ -76,7 +72,7 @@ row is in signoff/pending, and the four planted faults were caught. The datashee
 | supply_step_por, supply_step | supplystep.por_fires / dev_mv, 10 nF, VDDA 2.5 <-> 3.6 V, 1 us and 10 us edges | 0 / <= 2 mV | 0 / 1.31 | 0 / 1.47 | 0 / 1.23 | extracted OTA |
 | cmp_referred | cmpoff.vos_in_uv, seeds 1-2 | <= 50 uV | 0.0011-0.0037 | 0.0011-0.0035 | 0.0015-0.0076 | extracted OTA |
 | model_settle | model.settle_err_pct, the 0.2 V steps at 10 nF (rising 106.60 against 98.16 us, falling 65.32 against 61.84 us) | <= 15 % (tt) | 8.60 | | | model against the extracted OTA |
-| logic_bench, logic_reset_x | logic.failures (seven raw offsets around the model, and the reset test) / logic.reset_unknowns | 0 / 0 (tt) | 0 / 0 | | | model with the RTL in Icarus; RTL; CI of cec252f |
+| logic_bench, logic_reset_x | logic.failures (seven raw offsets around the model, and the reset test) / logic.reset_unknowns | 0 / 0 (tt) | 0 / 0 | | | model with the RTL in Icarus; RTL |
 | flow_violations, flow_setup, flow_hold | flow.violations / setup_slack_ns / hold_slack_ns, worst of slow and fast, 5 % derate | 0 / >= 0 / >= 0 | 0 / 798.6 / 0.100 | | | the logic routed by the stock OpenROAD flow |
 
 Not met, or not built yet, each with its reason in signoff/pending: the slew stretch row (4.4-8.2
@@ -90,41 +86,41 @@ doc/ota_layout.png).
 
 ### CI's time
 
-CI of b1c3920 took 4594 s on 8 cores, and its processes used 516 CPU-minutes in all (the shell's
-children, builds and layout included). By run folder (scripts/ci_minutes.py: each run's wall time,
-which is its CPU time only while every worker has a core of its own), its simulation took 517.7
-minutes, the planted faults' runs included, against the 200 aimed at. The logic bench stopped at
-once in this run; in the CI of cec252f it took 30.2 minutes. The longest run here took 11.0 minutes
-against 10, and the logic bench's 30.2 is longer still (signoff/pending, ci_time).
+CI of 0af95e4 took 4019 s on 8 cores, and its processes used 473 CPU-minutes in all (the shell's
+children, builds and layout included: 470.4 user, 2.3 system). By run folder (scripts/ci_minutes.py:
+each run's wall time, which is its CPU time only while every worker has a core of its own), its
+simulation took 472.5 minutes, the planted faults' runs included, against the 200 aimed at. The
+logic bench, one command running its seven model cases in turn, took 22.5 minutes, and the longest
+ngspice run 11.8 minutes (start-up at slow), against 10 (signoff/pending, ci_time).
 
 | runs of | runs | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| mitrimbuffer/spec/startup | 15 | 109.9 | 11.0 (slow_tramp_100u_sample_1) |
-| mitrimbuffer/spec/cal | 13 | 86.7 | 10.9 (slow_tramp_1m_sample_2) |
-| mitrimbuffer/spec/trim | 33 | 70.5 | 2.9 (slow_sample_1) |
-| mitrimbuffer/spec/tempco | 15 | 37.9 | 2.7 (tt_sample_3) |
-| mitrimbuffer/spec/iqrun | 20 | 34.2 | 2.8 (slow_sample_9) |
-| mitrimbuffer/spec/loop | 6 | 22.3 | 5.7 (slow_cload_10n) |
-| mitrimbuffer/spec/mismatch | 30 | 20.7 | 0.8 (tt_sample_29) |
-| ota/spec/otaloop | 6 | 15.9 | 2.7 (fast_cload_10n) |
-| mitrimbuffer/spec/supplystep | 3 | 14.7 | 7.4 (slow) |
-| mitrimbuffer/faults/m14_sized_for_15ua/run/spec/gain | 3 | 13.2 | 6.2 (fast) |
-| mitrimbuffer/spec/psrr | 3 | 11.3 | 6.0 (slow) |
-| mitrimbuffer/spec/model | 1 | 10.7 | 10.7 (tt) |
-| mitrimbuffer/spec/biasup | 6 | 10.5 | 2.5 (slow_tramp_1m) |
-| mitrimbuffer/spec/gain | 3 | 10.4 | 5.3 (slow) |
-| mitrimbuffer/spec/noise | 3 | 10.3 | 5.4 (slow) |
-| mitrimbuffer/spec/step | 3 | 10.1 | 5.2 (slow) |
-| mitrimbuffer/spec/vinlate | 1 | 7.5 | 7.5 (tt) |
-| mitrimbuffer/faults/trimdac_bit5_half_weight/run/spec/trim | 3 | 6.0 | 2.4 (slow) |
-| mitrimbuffer/faults/comparator_inputs_swapped/run/spec/startup | 1 | 4.8 | 4.8 (tt) |
-| mitrimbuffer/spec/cmpoff | 6 | 4.4 | 0.9 (slow_sample_2) |
-| mitrimbuffer/spec/flow | 1 | 3.0 | 3.0 (tt) |
-| mitrimbuffer/spec/porvcore | 3 | 2.6 | 0.9 (tt) |
-| ota/faults | 1 | 0.1 | 0.1 (ota_layout_pair_rows_alike) |
-| mitrimbuffer/spec/logic | 1 | 0.0 | 0.0 (tt) |
+| mitrimbuffer/spec/startup | 15 | 108.5 | 11.8 (slow_tramp_100u_sample_1) |
+| mitrimbuffer/spec/cal | 13 | 86.1 | 10.7 (slow_tramp_100u_sample_1) |
+| mitrimbuffer/spec/trim | 33 | 52.4 | 2.1 (slow) |
+| mitrimbuffer/spec/tempco | 15 | 37.4 | 2.7 (slow_sample_2) |
+| mitrimbuffer/spec/iqrun | 20 | 26.1 | 1.8 (slow_sample_2) |
+| mitrimbuffer/spec/logic | 1 | 22.5 | 22.5 (tt) |
+| mitrimbuffer/spec/loop | 6 | 21.0 | 5.7 (slow_cload_1n) |
+| mitrimbuffer/spec/mismatch | 30 | 16.0 | 0.6 (tt_sample_17) |
+| mitrimbuffer/spec/step | 3 | 10.2 | 5.2 (slow) |
+| mitrimbuffer/spec/noise | 3 | 10.0 | 5.4 (slow) |
+| mitrimbuffer/spec/psrr | 3 | 9.8 | 5.5 (slow) |
+| mitrimbuffer/spec/gain | 3 | 9.7 | 5.3 (slow) |
+| mitrimbuffer/faults/m14_sized_for_15ua/run/spec/gain | 3 | 9.6 | 4.1 (fast) |
+| ota/spec/otaloop | 6 | 8.8 | 1.8 (slow_cload_1n) |
+| mitrimbuffer/spec/supplystep | 3 | 8.8 | 4.7 (slow) |
+| mitrimbuffer/spec/model | 1 | 8.6 | 8.6 (tt) |
+| mitrimbuffer/spec/biasup | 6 | 8.2 | 2.1 (slow_tramp_1m) |
+| mitrimbuffer/faults/trimdac_bit5_half_weight/run/spec/trim | 3 | 4.2 | 1.7 (slow) |
+| mitrimbuffer/spec/vinlate | 1 | 4.2 | 4.2 (tt) |
+| mitrimbuffer/faults/comparator_inputs_swapped/run/spec/startup | 1 | 3.4 | 3.4 (tt) |
+| mitrimbuffer/spec/cmpoff | 6 | 3.3 | 0.6 (slow_sample_1) |
+| mitrimbuffer/spec/porvcore | 3 | 1.9 | 0.7 (slow) |
+| mitrimbuffer/spec/flow | 1 | 1.8 | 1.8 (tt) |
+| ota/faults | 1 | 0.0 | 0.0 (ota_layout_pair_rows_alike) |
 | mitrimbuffer/faults | 1 | 0.0 | 0.0 (reset_needs_clock) |
-| all | 181 | 517.7 | 11.0 (mitrimbuffer/spec/startup/slow_tramp_100u_sample_1) |
+| all | 181 | 472.5 | 22.5 (mitrimbuffer/spec/logic/tt) |
 
 ## Port contract
 

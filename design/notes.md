@@ -656,6 +656,6 @@ object files after the output, so the two compiles overwrote and removed each ot
 Fix: .ci/run runs make model before sign-off, and the recipe writes mitrimbuffer.PID.osdi and moves
 it in place. Two makes of the model started together in a scratch folder both finished, and with
 build/model removed `signoff sim signoff/mitrimbuffer.toml logic model -j 2` (4ef4104) met
-logic_bench, logic_reset_x and model_settle (8.60 %), the two benches compiling at once. The CI of
-132065b, with the fix, passed (4506 s on 8 cores).
+logic_bench, logic_reset_x and model_settle (8.60 %), the two benches compiling at once. The CIs of
+132065b and 0af95e4, with the fix, passed.
 

@@ -31,11 +31,11 @@ spine at the upper edge, in the top cell.
 
 ## Figures (extracted OTA)
 
-- `signoff run signoff/ota.toml` in the CI of b1c3920: DRC zero violations; LVS matched;
+- `signoff run signoff/ota.toml` in the CI of 0af95e4: DRC zero violations; LVS matched;
   ota.area_um2 = 25,908 (109.8 x 236.0 um, the capacitors over the devices, with the supply-edge
   filter's two bands). The earlier drawing without the filter: LVS 56 devices and 12 ports matched,
   22,043 um^2, 1,184 fF of wiring.
-- `signoff run signoff/ota.toml` in the CI of b1c3920 (bench otaloop holding the drawn OTA alone, its
+- `signoff run signoff/ota.toml` in the CI of 0af95e4 (bench otaloop holding the drawn OTA alone, its
   neighbours stood in for at their run-mode values, no mismatch seed): ota_pm on the extracted OTA
   63.6 / 68.7 deg at tt (1 nF / 10 nF), 62.7 / 70.3 at slow, 64.1 / 66.6 at fast (limit 50). An
   earlier run of the bench with the bias, trim DAC, switch, comparator and shifters themselves
@@ -45,7 +45,7 @@ spine at the upper edge, in the top cell.
   signoff/mitrimbuffer.toml BENCH --corner C -j 1, with and without --schematic): loop at tt, pm
   63.7 / 68.7 deg against 66.9 / 68.9 (1 nF / 10 nF); gain at slow, adc_db 124.25 dB on both, with
   M11 at 1.43 uA and M13 at 7.41 uA (the extraction holds capacitance only, so DC figures agree).
-- `scripts/rulecheck.py build/layout/ota.gds` (make layout in the CI of b1c3920): LU.b worst 16.26 um
+- `scripts/rulecheck.py build/layout/ota.gds` (make layout in the CI of 0af95e4): LU.b worst 16.26 um
   from N+ Activ to a substrate tie (limit 20 um), in the band of M5-M6 (8 um tall mn0c); wide-metal
   spaces M2 0.300 um (rule 0.24), M3 0.400 um (0.24), no space under twice the rule beside a wide
   line on M1, M4, M5.
